@@ -1,0 +1,42 @@
+# ILLA build and sign-off
+
+PYTHON ?= python3
+PDK_ROOT ?= /opt/pdk
+STDCELL_SPICE = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+
+.PHONY: all deps rtl sizing logic-check test signoff clean
+
+all: rtl sizing
+
+deps:
+	$(PYTHON) -m pip install --quiet --no-cache-dir --root-user-action=ignore -r requirements.txt
+
+# gain control as kit standard cells
+rtl: build/rtl/illa_gainctl.spice
+
+build/rtl/illa_gainctl_mapped.json: rtl/illa_gainctl.sv rtl/synth.tcl
+	yosys -q -c rtl/synth.tcl
+
+build/rtl/illa_gainctl.spice: build/rtl/illa_gainctl_mapped.json rtl/netlist.py
+	$(PYTHON) rtl/netlist.py $< $(STDCELL_SPICE) $@
+
+# gm/ID tables from ngspice sweeps
+sizing: build/sizing/gmid_nmos.npz
+
+build/sizing/gmid_nmos.npz: sizing/gmid.py
+	$(PYTHON) sizing/gmid.py build --out build/sizing
+
+# short RTL self-check in Icarus
+logic-check: rtl/illa_gainctl.sv tests/logic/tb_illa_gainctl.sv
+	mkdir -p build/rtl
+	iverilog -g2012 -o build/rtl/tb_illa_gainctl tests/logic/tb_illa_gainctl.sv rtl/illa_gainctl.sv
+	vvp -n build/rtl/tb_illa_gainctl
+
+test: deps all logic-check
+	$(PYTHON) -m pytest tests
+
+signoff: deps all
+	signoff run signoff/illa.toml
+
+clean:
+	rm -rf build

@@ -1,0 +1,22 @@
+* ILLA blocks with the loops opened for injection
+
+* The differential loop opens between the taps (tp, tn) and the OTA gates (gp, gn),
+* the common-mode loop between the CMFB output (vcmfb_c) and the OTA loads (vcmfb).
+vdd vdd 0 {vdd}
+.include benches/illa_env.spi
+vs0 s0 0 {vdd}
+rs0 s0 sel0 1k
+rs6 sel6 0 1k
+rs12 sel12 0 1k
+xbias vdd 0 ibias_ota ibias_cmfb vbp illa_bias
+xota vdd 0 gp gn outp outn ibias_ota vbp vcmfb illa_ota
+xcmfb vdd 0 outp outn vcm ibias_cmfb vcmfb_c illa_cmfb
+xnet vdd 0 inp inn outp outn tp tn sel0 sel6 sel12 illa_network
+
+* injection sources, all off until a run turns one on
+vip gp tp dc 0 ac 0
+vin gn tn dc 0 ac 0
+iip 0 tp dc 0 ac 0
+iin 0 tn dc 0 ac 0
+vic vcmfb vcmfb_c dc 0 ac 0
+iic 0 vcmfb_c dc 0 ac 0

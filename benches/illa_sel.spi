@@ -1,0 +1,10 @@
+* Static gain selects for illa_amp
+
+* Drive each select from a static level through 1 kohm, as a logic output would.
+vs0 s0 0 {g0*vdd}
+rs0 s0 sel0 1k
+vs6 s6 0 {g6*vdd}
+rs6 s6 sel6 1k
+vs12 s12 0 {g12*vdd}
+rs12 s12 sel12 1k
+xamp vdd 0 inp inn outp outn vcm sel0 sel6 sel12 illa_amp

@@ -1,0 +1,346 @@
+#!/usr/bin/env python3
+"""Bench waveform measurements"""
+
+import argparse
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+MIN_POINTS_PER_PERIOD = 64
+NATIVE_POINTS_PER_CYCLE = 4
+FINAL_FRACTION = 0.02
+DEAD_LEVEL = 1e-12
+
+# Window edges may miss the record by this fraction of a period, because wrdata
+# prints eight significant digits.
+EDGE_TOLERANCE = 1e-6
+
+
+class MeasureError(Exception):
+    pass
+
+
+def progress(message):
+    print(f"measure: {message}", file=sys.stderr, flush=True)
+
+
+def resolve(name):
+    base = os.environ.get("SIGNOFF_DIR")
+    return Path(base) / name if base else Path(name)
+
+
+def read_record(name, vectors=None, min_vectors=1):
+    """Time axis and value columns of an ngspice wrdata file."""
+    path = resolve(name)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such file")
+    try:
+        text = path.read_text()
+    except (OSError, UnicodeDecodeError) as error:
+        raise MeasureError(f"{path}: can't be read ({error})") from None
+
+    # Parse rows of numbers
+    rows = []
+    width = None
+    for number, line in enumerate(text.splitlines(), 1):
+        fields = line.split()
+        if not fields:
+            continue
+        try:
+            values = [float(field) for field in fields]
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: not a number in {line.strip()!r}") from None
+        if width is None:
+            width = len(values)
+        elif len(values) != width:
+            raise MeasureError(f"{path}:{number}: {len(values)} columns where line 1 has {width}")
+        rows.append(values)
+    if not rows:
+        raise MeasureError(f"{path}: empty file")
+
+    # Check the column layout
+    if width % 2:
+        raise MeasureError(f"{path}: {width} columns, expected (x, value) pairs")
+    count = width // 2
+    if vectors is not None and count != vectors:
+        raise MeasureError(f"{path}: {count} vectors, expected {vectors}")
+    if count < min_vectors:
+        raise MeasureError(f"{path}: {count} vectors, expected at least {min_vectors}")
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        row = int(np.flatnonzero(~np.all(np.isfinite(data), axis=1))[0])
+        raise MeasureError(f"{path}: NaN or infinite value in data row {row + 1}")
+
+    # Check the time axis
+    time = data[:, 0]
+    for column in range(2, width, 2):
+        if not np.array_equal(data[:, column], time):
+            raise MeasureError(f"{path}: x column {column + 1} differs from column 1")
+    if len(time) < 2 or time[-1] <= time[0]:
+        raise MeasureError(f"{path}: record too short ({len(time)} points)")
+    if np.any(np.diff(time) < 0):
+        raise MeasureError(f"{path}: time runs backwards")
+
+    progress(f"{path}: {len(time)} points, {count} vectors, {time[0]:.6g} to {time[-1]:.6g} s")
+    return time, [data[:, column] for column in range(1, width, 2)]
+
+
+def sample_periods(time, columns, stop, periods, frequency, highest):
+    """Resample whole periods ending at stop onto a uniform grid."""
+    period = 1.0 / frequency
+    start = stop - periods * period
+    slack = EDGE_TOLERANCE * period
+    if start < time[0] - slack or stop > time[-1] + slack:
+        span = (time[-1] - time[0]) * frequency
+        raise MeasureError(
+            f"{periods} periods of {frequency:.6g} Hz ending at {stop:.6g} s don't fit in the "
+            f"record ({time[0]:.6g} to {time[-1]:.6g} s, {span:.3f} periods)"
+        )
+
+    # Refuse records too sparse for the highest harmonic
+    native = int(np.count_nonzero((time >= start - slack) & (time <= stop + slack)))
+    needed = NATIVE_POINTS_PER_CYCLE * highest * periods
+    if native < needed:
+        raise MeasureError(
+            f"record too short: {native} time points in {periods} periods of "
+            f"{frequency:.6g} Hz, at least {needed} needed"
+        )
+
+    per_period = max(MIN_POINTS_PER_PERIOD, 4 * highest, math.ceil(native / periods))
+    count = periods * per_period
+    grid = start + (stop - start) * np.arange(count) / count
+    progress(f"{periods} periods from {start:.6g} to {stop:.6g} s on {count} points")
+    return [np.interp(grid, time, column) for column in columns]
+
+
+def spectrum(samples):
+    """Complex peak amplitude of every DFT bin."""
+    return np.fft.rfft(samples) * 2.0 / len(samples)
+
+
+def measure_thd(time, values, frequency, periods=5, harmonics=9):
+    (samples,) = sample_periods(time, [values], time[-1], periods, frequency, harmonics)
+    bins = spectrum(samples)
+    fundamental = abs(bins[periods])
+    if fundamental <= DEAD_LEVEL:
+        raise MeasureError(f"no signal at {frequency:.6g} Hz")
+    power = sum(abs(bins[k * periods]) ** 2 for k in range(2, harmonics + 1))
+    if power == 0:
+        raise MeasureError("harmonics are exactly zero, THD is undefined")
+    return 10 * math.log10(power / fundamental**2)
+
+
+def measure_tone(time, source, output, frequency, windows):
+    gains = []
+    errors = []
+    for index, (start, stop, ratio) in enumerate(windows):
+        periods = math.floor((stop - start) * frequency + EDGE_TOLERANCE)
+        if periods < 1:
+            raise MeasureError(
+                f"window {index} ({start:.6g} to {stop:.6g} s) holds less than one period"
+            )
+        source_samples, output_samples = sample_periods(
+            time, [source, output], stop, periods, frequency, 1
+        )
+        source_amplitude = abs(spectrum(source_samples)[periods])
+        output_amplitude = abs(spectrum(output_samples)[periods])
+        if source_amplitude <= DEAD_LEVEL:
+            raise MeasureError(f"window {index}: no source tone at {frequency:.6g} Hz")
+        if output_amplitude <= DEAD_LEVEL:
+            raise MeasureError(f"window {index}: no output tone at {frequency:.6g} Hz")
+        gain_db = 20 * math.log10(output_amplitude / source_amplitude)
+        gains.append(gain_db)
+        errors.append(abs(gain_db - 20 * math.log10(ratio)))
+    return gains, max(errors)
+
+
+def settle_time(time, values, final, band):
+    """Time of the last exit from the band around final, or the record start."""
+    limit = band * abs(final)
+    deviation = values - final
+    outside = np.flatnonzero(np.abs(deviation) > limit)
+    if outside.size == 0:
+        return time[0]
+    last = int(outside[-1])
+    if last == len(time) - 1:
+        return None
+
+    # Interpolate the crossing of whichever edge of the band was left
+    before, after = deviation[last], deviation[last + 1]
+    edge = limit if before > 0 else -limit
+    fraction = (before - edge) / (before - after)
+    return time[last] + fraction * (time[last + 1] - time[last])
+
+
+def final_value(time, values):
+    tail_start = time[-1] - FINAL_FRACTION * (time[-1] - time[0])
+    native = int(np.count_nonzero(time >= tail_start))
+    grid = np.linspace(tail_start, time[-1], max(256, 4 * native))
+    return float(np.mean(np.interp(grid, time, values)))
+
+
+def measure_startup(time, supply, signals, final_time, band=0.1):
+    tail_start = time[-1] - FINAL_FRACTION * (time[-1] - time[0])
+    if not time[0] <= final_time <= tail_start:
+        raise MeasureError(
+            f"final time {final_time:.6g} s must lie between the record start "
+            f"{time[0]:.6g} s and the start of its last 2% ({tail_start:.6g} s)"
+        )
+
+    # Check the supply has reached its value by the final time
+    supply_final = final_value(time, supply)
+    if abs(supply_final) <= DEAD_LEVEL:
+        raise MeasureError("the supply ends at 0 V")
+    supply_at_final_time = float(np.interp(final_time, time, supply))
+    if abs(supply_at_final_time - supply_final) > band * abs(supply_final):
+        raise MeasureError(
+            f"the supply is {supply_at_final_time:.6g} V at the final time {final_time:.6g} s "
+            f"but ends at {supply_final:.6g} V, so the final time is wrong"
+        )
+
+    worst = -math.inf
+    for index, values in enumerate(signals, 1):
+        final = final_value(time, values)
+        if abs(final) <= DEAD_LEVEL:
+            raise MeasureError(f"signal {index} ends at {final:.3g}, the circuit is dead")
+        settled = settle_time(time, values, final, band)
+        if settled is None:
+            raise MeasureError(f"signal {index} is still outside its band at the end of the record")
+        progress(f"signal {index}: final {final:.6g}, settled at {settled:.6g} s")
+        worst = max(worst, settled - final_time)
+    return max(worst, 0.0) * 1e6
+
+
+def measure_spur(time, values, frequency, reference, periods=200):
+    (samples,) = sample_periods(time, [values], time[-1], periods, frequency, 1)
+    amplitude = abs(spectrum(samples)[periods])
+    if amplitude == 0:
+        raise MeasureError(f"nothing at all at {frequency:.6g} Hz")
+    return 20 * math.log10(amplitude / reference)
+
+
+def run_thd(args):
+    time, (values,) = read_record(args.file, vectors=1)
+    return [("thd_db", measure_thd(time, values, args.f0, args.periods, args.harmonics))]
+
+
+def run_tone(args):
+    time, (source, output) = read_record(args.file, vectors=2)
+    gains, error = measure_tone(time, source, output, args.f0, args.window)
+    lines = [(f"tone_gain_{index}_db", gain) for index, gain in enumerate(gains)]
+    return lines + [("tone_error_db", error)]
+
+
+def run_startup(args):
+    time, (supply, *signals) = read_record(args.file, min_vectors=2)
+    return [("startup_us", measure_startup(time, supply, signals, args.final_time, args.band))]
+
+
+def run_spur(args):
+    time, (values,) = read_record(args.file, vectors=1)
+    return [("spur_dbc", measure_spur(time, values, args.f, args.ref, args.periods))]
+
+
+def positive_float(text):
+    try:
+        value = float(text)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"not a number: {text!r}") from None
+    if not math.isfinite(value) or value <= 0:
+        raise argparse.ArgumentTypeError(f"must be positive and finite: {text!r}")
+    return value
+
+
+def positive_int(text):
+    try:
+        value = int(text)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"not an integer: {text!r}") from None
+    if value < 1:
+        raise argparse.ArgumentTypeError(f"must be at least 1: {text!r}")
+    return value
+
+
+def harmonic_count(text):
+    value = positive_int(text)
+    if value < 2:
+        raise argparse.ArgumentTypeError(f"must be at least 2: {text!r}")
+    return value
+
+
+def fraction(text):
+    value = positive_float(text)
+    if value >= 1:
+        raise argparse.ArgumentTypeError(f"must be below 1: {text!r}")
+    return value
+
+
+def window(text):
+    parts = text.split(":")
+    if len(parts) != 3:
+        raise argparse.ArgumentTypeError(f"expected START:STOP:RATIO, got {text!r}")
+    try:
+        start, stop, ratio = (float(part) for part in parts)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"not a number in {text!r}") from None
+    if not all(math.isfinite(value) for value in (start, stop, ratio)):
+        raise argparse.ArgumentTypeError(f"not finite: {text!r}")
+    if stop <= start or ratio <= 0:
+        raise argparse.ArgumentTypeError(f"needs STOP > START and RATIO > 0: {text!r}")
+    return start, stop, ratio
+
+
+def build_parser():
+    parser = argparse.ArgumentParser(description="Measure ngspice wrdata waveforms.")
+    commands = parser.add_subparsers(dest="command", required=True)
+
+    thd = commands.add_parser("thd", help="total harmonic distortion of 't v'")
+    thd.add_argument("file")
+    thd.add_argument("--f0", type=positive_float, required=True)
+    thd.add_argument("--periods", type=positive_int, default=5)
+    thd.add_argument("--harmonics", type=harmonic_count, default=9)
+    thd.set_defaults(handler=run_thd)
+
+    tone = commands.add_parser("tone", help="gain of 't vin t vout' in time windows")
+    tone.add_argument("file")
+    tone.add_argument("--f0", type=positive_float, required=True)
+    tone.add_argument("--window", type=window, action="append", required=True)
+    tone.set_defaults(handler=run_tone)
+
+    startup = commands.add_parser("startup", help="settling of 't vdd t s1 ...' after the ramp")
+    startup.add_argument("file")
+    startup.add_argument("--final-time", type=positive_float, required=True)
+    startup.add_argument("--band", type=fraction, default=0.1)
+    startup.set_defaults(handler=run_startup)
+
+    spur = commands.add_parser("spur", help="amplitude of 't v' at one frequency")
+    spur.add_argument("file")
+    spur.add_argument("--f", type=positive_float, required=True)
+    spur.add_argument("--ref", type=positive_float, required=True)
+    spur.add_argument("--periods", type=positive_int, default=200)
+    spur.set_defaults(handler=run_spur)
+    return parser
+
+
+def main(argv=None):
+    args = build_parser().parse_args(argv)
+    try:
+        lines = args.handler(args)
+        for name, value in lines:
+            if not math.isfinite(value):
+                raise MeasureError(f"{name} came out as {value}")
+    except MeasureError as error:
+        print(f"measure: error: {error}", file=sys.stderr)
+        return 1
+
+    # Print only once every figure is known
+    for name, value in lines:
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,28 @@
+ILLA supply power, idle with the logic clocked
+.include circuit/illa_amp.spice
+.include circuit/illa_pga.spice
+.include build/rtl/illa_gainctl.spice
+.param acmag=0 amp=0 freq=1e6
+.include benches/illa_env.spi
+.option method=gear
+
+* power up from 0 V, release reset, then clock at 50 MHz
+vdd vdd 0 pwl(0 0 1u {vdd})
+vrst rst_src 0 pwl(0 0 1.5u 0 1.5002u {vdd})
+rrst rst_src rst_n 1k
+rg0 gain0 0 1k
+rg1 gain1 0 1k
+vck ck 0 pulse(0 {vdd} 0.5u 200p 200p 9.8n 20n)
+rck ck clk 100
+
+xpga vdd 0 inp inn outp outn vcm clk rst_n gain1 gain0 illa_pga
+
+.control
+save vdd i(vdd)
+tran 1n 4u 0 1n uic
+let supply = -v(vdd)*i(vdd)
+meas tran pavg avg supply from=3u to=4u
+let power = pavg*1e3
+echo "power_mw = $&power"
+.endc
+.end

@@ -1,0 +1,37 @@
+ILLA start-up from all nodes at 0 V
+.include circuit/illa_amp.spice
+.option method=gear
+
+* supply ramp from 0 V
+vdd vdd 0 pwl(0 0 {tramp} {vdd})
+
+* The sensor stage and the common-mode reference come up with the supply, so the
+* outputs start near 0 V, where the loop has its second stable state.
+vcm vcm_src 0 pwl(0 0 {tramp} 0.7)
+rcm vcm_src vcm 1k
+vsp sp 0 pwl(0 0 {tramp} 0.7)
+vsn sn 0 pwl(0 0 {tramp} 0.7)
+rsp sp inp 200
+rsn sn inn 200
+cl1 outp 0 2p
+cl2 outn 0 2p
+
+* the 0 dB select follows the supply as reset leaves it
+rs0 vdd sel0 1k
+rs6 sel6 0 1k
+rs12 sel12 0 1k
+xamp vdd 0 inp inn outp outn vcm sel0 sel6 sel12 illa_amp
+
+.csparam tramp={tramp}
+
+.control
+* sense the OTA bias current and the output common mode
+save vdd outp outn @n.xamp.xota.xmt0.nsg13_lv_nmos[ids]
+let tstop = $&tramp + 30e-6
+let tmax = ($&tramp + 30e-6)/3000
+tran $&tmax $&tstop 0 $&tmax uic
+let ibias = @n.xamp.xota.xmt0.nsg13_lv_nmos[ids]
+let vocm = (v(outp)+v(outn))/2
+wrdata startup.txt v(vdd) ibias vocm
+.endc
+.end

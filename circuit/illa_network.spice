@@ -1,0 +1,51 @@
+* ILLA tapped feedback strings
+
+.subckt illa_network vdd vss inp inn out_p out_n in_p in_n sel0 sel6 sel12
+
+* string P, input pin to out_n
+* 24k with the 200 ohm source: taps 4.8k, 8k and 12k from the source for gains 4, 2 and 1
+XRP1 inp tp12 vss rppd w=1u l=17.63u
+XRP2 tp12 tp6 vss rppd w=1u l=12.18u
+XRP3 tp6 tp0 vss rppd w=1u l=15.30u
+XRP4 tp0 out_n vss rppd w=1u l=46.43u
+
+* string N, input pin to out_p
+XRN1 inn tn12 vss rppd w=1u l=17.63u
+XRN2 tn12 tn6 vss rppd w=1u l=12.18u
+XRN3 tn6 tn0 vss rppd w=1u l=15.30u
+XRN4 tn0 out_p vss rppd w=1u l=46.43u
+
+* shunts for a 15 ns time constant on every segment
+XCP1 inp tp12 cap_cmim w=46.57u l=46.57u
+XCP2 tp12 tp6 cap_cmim w=55.86u l=55.86u
+XCP3 tp6 tp0 cap_cmim w=49.95u l=49.95u
+XCP4 tp0 out_n cap_cmim w=28.81u l=28.81u
+XCN1 inn tn12 cap_cmim w=46.57u l=46.57u
+XCN2 tn12 tn6 cap_cmim w=55.86u l=55.86u
+XCN3 tn6 tn0 cap_cmim w=49.95u l=49.95u
+XCN4 tn0 out_p cap_cmim w=28.81u l=28.81u
+
+* tap switches, n-well on the tap so the 0.7 V tap sees no body effect
+* 20u/0.13u gives about 250 ohm at 0.7 V of gate drive
+XSP0 tp0 g0 in_p tp0 sg13_lv_pmos w=20u l=0.13u ng=4
+XSP6 tp6 g6 in_p tp6 sg13_lv_pmos w=20u l=0.13u ng=4
+XSP12 tp12 g12 in_p tp12 sg13_lv_pmos w=20u l=0.13u ng=4
+XSN0 tn0 g0 in_n tn0 sg13_lv_pmos w=20u l=0.13u ng=4
+XSN6 tn6 g6 in_n tn6 sg13_lv_pmos w=20u l=0.13u ng=4
+XSN12 tn12 g12 in_n tn12 sg13_lv_pmos w=20u l=0.13u ng=4
+
+* switch drivers, a high select pulls its gates to vss
+XD0N g0 sel0 vss vss sg13_lv_nmos w=1u l=0.13u
+XD0P g0 sel0 vdd vdd sg13_lv_pmos w=2u l=0.13u
+XD6N g6 sel6 vss vss sg13_lv_nmos w=1u l=0.13u
+XD6P g6 sel6 vdd vdd sg13_lv_pmos w=2u l=0.13u
+XD12N g12 sel12 vss vss sg13_lv_nmos w=1u l=0.13u
+XD12P g12 sel12 vdd vdd sg13_lv_pmos w=2u l=0.13u
+
+* wire loads, the gate lines run across both strings
+XCW1 g0 vss cparasitic c=20f
+XCW2 g6 vss cparasitic c=20f
+XCW3 g12 vss cparasitic c=20f
+XCW4 in_p vss cparasitic c=20f
+XCW5 in_n vss cparasitic c=20f
+.ends illa_network

@@ -1,0 +1,170 @@
+"""Gate-level netlist writer"""
+
+import json
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+KIT_SPICE = (
+    Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+    / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+)
+
+sys.path.insert(0, str(ROOT / "rtl"))
+import netlist  # noqa: E402
+
+TINY = CASES / "gainctl_tiny.json"
+
+
+@pytest.fixture(scope="module")
+def kit():
+    assert KIT_SPICE.is_file(), f"kit SPICE not found: {KIT_SPICE}"
+    return netlist.read_cell_ports(KIT_SPICE)
+
+
+def tiny_design():
+    return json.loads(TINY.read_text())
+
+
+def write_design(tmp_path, design):
+    path = tmp_path / "mapped.json"
+    path.write_text(json.dumps(design))
+    return path
+
+
+def tiny_cells(design):
+    return design["modules"]["illa_gainctl"]["cells"]
+
+
+def body_lines(text):
+    return [line for line in text.splitlines() if line and not line.startswith("*")]
+
+
+def test_kit_port_order(kit):
+    assert kit["sg13g2_dfrbpq_1"] == ["Q", "CLK", "D", "RESET_B", "VDD", "VSS"]
+    assert kit["sg13g2_inv_1"] == ["Y", "A", "VDD", "VSS"]
+    assert kit["sg13g2_tiehi"] == ["L_HI", "VDD", "VSS"]
+
+
+def test_continuation_lines():
+    cells = netlist.read_cell_ports(CASES / "continued_subckt.spice")
+    assert cells == {
+        "demo_latch": ["Q", "D", "GATE", "VDD", "VSS"],
+        "demo_buffer": ["X", "A", "VDD", "VSS"],
+    }
+
+
+def test_tiny_netlist_lines():
+    text = netlist.convert(TINY, KIT_SPICE, "python3 rtl/netlist.py tiny")
+    assert body_lines(text) == [
+        ".subckt illa_gainctl vdd vss clk rst_n gain1 gain0 sel0 sel6 sel12",
+        "Xflop sel12 clk gain1 rst_n vdd vss sg13g2_dfrbpq_1",
+        "Xinverter sel6 gain0 vdd vss sg13g2_inv_1",
+        "X3 sel0 sel6 vdd vdd vss sg13g2_nand2_1",
+        ".ends illa_gainctl",
+    ]
+
+
+def test_output_before_input():
+    text = netlist.convert(TINY, KIT_SPICE, "command")
+    flop = next(line for line in body_lines(text) if line.endswith("sg13g2_dfrbpq_1")).split()
+    assert flop[1] == "sel12" and flop[3] == "gain1"
+    inverter = next(line for line in body_lines(text) if line.endswith("sg13g2_inv_1")).split()
+    assert inverter[1:3] == ["sel6", "gain0"]
+
+
+def test_header_names_command():
+    text = netlist.convert(TINY, KIT_SPICE, "python3 rtl/netlist.py a b c")
+    head = text.splitlines()[:4]
+    assert all(line.startswith("*") for line in head)
+    assert any("Generated" in line for line in head)
+    assert any("python3 rtl/netlist.py a b c" in line for line in head)
+    assert text.count(".subckt") == 1 and text.count(".ends") == 1
+
+
+def test_unknown_cell_raises(tmp_path):
+    design = tiny_design()
+    tiny_cells(design)["inverter"]["type"] = "sg13g2_inv_3"
+    with pytest.raises(netlist.NetlistError, match="unknown type"):
+        netlist.convert(write_design(tmp_path, design), KIT_SPICE, "command")
+
+
+def test_truncated_file_raises():
+    with pytest.raises(netlist.NetlistError, match="not a JSON netlist"):
+        netlist.convert(CASES / "gainctl_truncated.json", KIT_SPICE, "command")
+
+
+def test_missing_file_raises(tmp_path):
+    with pytest.raises(OSError):
+        netlist.convert(tmp_path / "absent.json", KIT_SPICE, "command")
+
+
+def test_kit_without_subckt_raises(tmp_path):
+    kit_file = tmp_path / "empty.spice"
+    kit_file.write_text("* no cells here\n")
+    with pytest.raises(netlist.NetlistError, match="no .subckt"):
+        netlist.convert(TINY, kit_file, "command")
+
+
+@pytest.mark.parametrize(
+    "change, message",
+    [
+        (lambda cells, module: cells["flop"]["connections"].pop("D"), "not connected"),
+        (lambda cells, module: cells["flop"]["connections"].update(QN=[9]), "no signal pin QN"),
+        (lambda cells, module: cells["inverter"]["connections"].update(A=["x"]), "undefined"),
+        (lambda cells, module: cells["inverter"]["connections"].update(A=[4, 5]), "not one bit"),
+        (lambda cells, module: cells["inverter"]["connections"].update(Y=[8]), "second driver"),
+        (lambda cells, module: cells["inverter"]["connections"].update(A=[42]), "undriven"),
+        (lambda cells, module: cells.pop("inverter"), "sel6 is not driven"),
+        (lambda cells, module: cells["flop"].pop("port_directions"), "port directions"),
+        (lambda cells, module: module["ports"].pop("sel"), "port sel is missing"),
+        (lambda cells, module: module["ports"]["gain"]["bits"].append(9), r"gain\[2\] has no SPICE pin"),
+        (lambda cells, module: module["ports"]["sel"]["bits"].__setitem__(0, "0"), "constant"),
+        (lambda cells, module: module["ports"]["clk"].update(direction="inout"), "direction 'inout'"),
+        (lambda cells, module: module["ports"]["gain"]["bits"].__setitem__(1, 6), "share one net"),
+    ],
+)
+def test_broken_netlist_raises(tmp_path, change, message):
+    design = tiny_design()
+    module = design["modules"]["illa_gainctl"]
+    change(module["cells"], module)
+    with pytest.raises(netlist.NetlistError, match=message):
+        netlist.convert(write_design(tmp_path, design), KIT_SPICE, "command")
+
+
+def test_wrong_module_raises(tmp_path):
+    design = tiny_design()
+    design["modules"]["other"] = design["modules"].pop("illa_gainctl")
+    with pytest.raises(netlist.NetlistError, match="no module illa_gainctl"):
+        netlist.convert(write_design(tmp_path, design), KIT_SPICE, "command")
+
+
+def run_script(*arguments):
+    return subprocess.run(
+        [sys.executable, str(ROOT / "rtl" / "netlist.py"), *map(str, arguments)],
+        capture_output=True,
+        text=True,
+        check=False,
+    )
+
+
+def test_script_writes_file(tmp_path):
+    output = tmp_path / "out" / "illa_gainctl.spice"
+    result = run_script(TINY, KIT_SPICE, output)
+    assert result.returncode == 0, result.stderr
+    assert "Xflop sel12 clk gain1 rst_n vdd vss sg13g2_dfrbpq_1" in output.read_text()
+
+
+def test_script_fails_without_output(tmp_path):
+    design = tiny_design()
+    tiny_cells(design)["flop"]["type"] = "sg13g2_dfxbp_1"
+    output = tmp_path / "illa_gainctl.spice"
+    result = run_script(write_design(tmp_path, design), KIT_SPICE, output)
+    assert result.returncode != 0
+    assert "unknown type" in result.stderr
+    assert not output.exists()
