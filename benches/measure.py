@@ -32,8 +32,8 @@ def resolve(name):
     return Path(base) / name if base else Path(name)
 
 
-def read_record(name, vectors=None, min_vectors=1):
-    """Time axis and value columns of an ngspice wrdata file."""
+def read_table(name, vectors=None, min_vectors=1):
+    """Path, rows and vector count of an ngspice wrdata file."""
     path = resolve(name)
     if not path.is_file():
         raise MeasureError(f"{path}: no such file")
@@ -73,6 +73,21 @@ def read_record(name, vectors=None, min_vectors=1):
     if not np.all(np.isfinite(data)):
         row = int(np.flatnonzero(~np.all(np.isfinite(data), axis=1))[0])
         raise MeasureError(f"{path}: NaN or infinite value in data row {row + 1}")
+    return path, data, count
+
+
+def read_point(name, vectors):
+    """Values of a one-row wrdata file, as an operating point writes it."""
+    path, data, _ = read_table(name, vectors=vectors)
+    if len(data) != 1:
+        raise MeasureError(f"{path}: {len(data)} rows, expected one operating point")
+    return [float(value) for value in data[0, 1::2]]
+
+
+def read_record(name, vectors=None, min_vectors=1):
+    """Time axis and value columns of an ngspice wrdata file."""
+    path, data, count = read_table(name, vectors, min_vectors)
+    width = 2 * count
 
     # Check the time axis
     time = data[:, 0]
@@ -182,7 +197,13 @@ def final_value(time, values):
     return float(np.mean(np.interp(grid, time, values)))
 
 
-def measure_startup(time, supply, signals, final_time, band=0.1):
+def measure_startup(time, supply, signals, final_time, band=0.1, expected=None):
+    """Microseconds from final_time until every signal last enters its band.
+
+    Where expected is given, each signal must also end within the band of its
+    expected value, so a circuit resting in a wrong state is refused rather
+    than timed.
+    """
     tail_start = time[-1] - FINAL_FRACTION * (time[-1] - time[0])
     if not time[0] <= final_time <= tail_start:
         raise MeasureError(
@@ -201,11 +222,23 @@ def measure_startup(time, supply, signals, final_time, band=0.1):
             f"but ends at {supply_final:.6g} V, so the final time is wrong"
         )
 
+    if expected is not None and len(expected) != len(signals):
+        raise MeasureError(f"{len(expected)} expected values for {len(signals)} signals")
+
     worst = -math.inf
     for index, values in enumerate(signals, 1):
         final = final_value(time, values)
         if abs(final) <= DEAD_LEVEL:
             raise MeasureError(f"signal {index} ends at {final:.3g}, the circuit is dead")
+        if expected is not None:
+            target = expected[index - 1]
+            if abs(target) <= DEAD_LEVEL:
+                raise MeasureError(f"signal {index} is expected at {target:.3g}, a dead state")
+            if abs(final - target) > band * abs(target):
+                raise MeasureError(
+                    f"signal {index} ends at {final:.6g}, not within {band:.0%} of its expected "
+                    f"{target:.6g}: the circuit rests in a wrong state"
+                )
         settled = settle_time(time, values, final, band)
         if settled is None:
             raise MeasureError(f"signal {index} is still outside its band at the end of the record")
@@ -236,7 +269,9 @@ def run_tone(args):
 
 def run_startup(args):
     time, (supply, *signals) = read_record(args.file, min_vectors=2)
-    return [("startup_us", measure_startup(time, supply, signals, args.final_time, args.band))]
+    expected = read_point(args.expected, len(signals)) if args.expected else None
+    figure = measure_startup(time, supply, signals, args.final_time, args.band, expected)
+    return [("startup_us", figure)]
 
 
 def run_spur(args):
@@ -314,6 +349,7 @@ def build_parser():
     startup.add_argument("file")
     startup.add_argument("--final-time", type=positive_float, required=True)
     startup.add_argument("--band", type=fraction, default=0.1)
+    startup.add_argument("--expected", help="one-row wrdata file of each signal's expected final value")
     startup.set_defaults(handler=run_startup)
 
     spur = commands.add_parser("spur", help="amplitude of 't v' at one frequency")

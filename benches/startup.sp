@@ -23,15 +23,27 @@ rs12 sel12 0 1k
 xamp vdd 0 inp inn outp outn vcm sel0 sel6 sel12 illa_amp
 
 .csparam tramp={tramp}
+.csparam supply={vdd}
 
 .control
 * sense the OTA bias current and the output common mode
-save vdd outp outn @n.xamp.xota.xmt0.nsg13_lv_nmos[ids]
+save vdd vcm outp outn @n.xamp.xota.xmt0.nsg13_lv_nmos[ids]
 let tstop = $&tramp + 30e-6
 let tmax = ($&tramp + 30e-6)/3000
 tran $&tmax $&tstop 0 $&tmax uic
 let ibias = @n.xamp.xota.xmt0.nsg13_lv_nmos[ids]
 let vocm = (v(outp)+v(outn))/2
 wrdata startup.txt v(vdd) ibias vocm
+
+* Expected final values: the bias current of the running operating point, and vcm for
+* the output common mode. The measurement refuses a run that ends away from them.
+alter @vdd[dc] = $&supply
+alter @vcm[dc] = 0.7
+alter @vsp[dc] = 0.7
+alter @vsn[dc] = 0.7
+op
+let ibias_op = @n.xamp.xota.xmt0.nsg13_lv_nmos[ids]
+let vcm_op = v(vcm)
+wrdata startup_expected.txt ibias_op vcm_op
 .endc
 .end

@@ -2,7 +2,7 @@
 
 * A unit is sg13_lv_pmos w=4u l=1u with its gate on vbp. It carries 10 uA at
 * typical, and other blocks size their vbp devices from that figure.
-.subckt illa_bias vdd vss ibias_ota ibias_cmfb vbp
+.subckt illa_bias vdd vss ibias_ota vbp
 
 * Mirror the core current
 XMP1 vbn vbp vdd vdd sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; unit, gm/ID 7.7, feeds the NMOS diode
@@ -24,14 +24,12 @@ XMS1 kick vbn vdd vdd sg13_lv_pmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.9
 XMS2 kick vbn vss vss sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; sinks far more than XMS1 once vbn is up
 XMS3 vbp kick vss vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; pulls vbp down while kick is high, off at 10 mV gate
 
-* Current outputs
+* Current output into the OTA's tail diode, which also biases the CMFB tail
 XMO1 ibias_ota vbp vdd vdd sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; unit 1 of 2 for the OTA, 10 uA
 XMO2 ibias_ota vbp vdd vdd sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; unit 2 of 2 for the OTA, 10 uA
-XMO3 ibias_cmfb vbp vdd vdd sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; one unit for the CMFB, 10 uA
 
 * Wire loads
-XCW1 vbp vss cparasitic c=30f ; routed to the OTA loads
+XCW1 vbp vss cparasitic c=30f ; routed to the OTA sink reference
 XCW2 ibias_ota vss cparasitic c=20f
-XCW3 ibias_cmfb vss cparasitic c=20f
 
 .ends illa_bias

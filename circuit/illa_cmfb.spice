@@ -8,17 +8,29 @@ XRB out_n avg vss rppd w=0.5u l=288u
 XCA out_p avg cap_cmim w=8.1u l=8.1u
 XCB out_n avg cap_cmim w=8.1u l=8.1u
 
-* tail, 10 uA reference into 60 uA
-XM1 ibias ibias vss vss sg13_lv_nmos w=2u l=1u
-XM2 ctail ibias vss vss sg13_lv_nmos w=12u l=1u ng=6
+* replica of the OTA's input stage
+* The tail copies the OTA tail's six Wave units on the same gate (ibias is the OTA's tail
+* diode), and the pair runs at the same current density, so ctail sits within 50 mV of the
+* OTA's tail node. The two tails then carry the same Vds-dependent ratio error, about +13%
+* at fast_hot, and the loop no longer spends its error on it.
+* unit R1 = 3.0u, R2 = 3.9u: W/L = 23.95, L = 0.9u, W = 21.56u, 20 uA at typical
+XT1 ctail ibias vss vss sg13_lv_nmos w=21.56u l=0.9u ng=3 as=20.66p ad=20.66p ps=20.82u pd=20.82u
+XT2 ctail ibias vss vss sg13_lv_nmos w=21.56u l=0.9u ng=3 as=20.66p ad=20.66p ps=20.82u pd=20.82u
+XT3 ctail ibias vss vss sg13_lv_nmos w=21.56u l=0.9u ng=3 as=20.66p ad=20.66p ps=20.82u pd=20.82u
+XT4 ctail ibias vss vss sg13_lv_nmos w=21.56u l=0.9u ng=3 as=20.66p ad=20.66p ps=20.82u pd=20.82u
+XT5 ctail ibias vss vss sg13_lv_nmos w=21.56u l=0.9u ng=3 as=20.66p ad=20.66p ps=20.82u pd=20.82u
+XT6 ctail ibias vss vss sg13_lv_nmos w=21.56u l=0.9u ng=3 as=20.66p ad=20.66p ps=20.82u pd=20.82u
 
-* error pair at gm/ID 8, kept slow so the common-mode crossover sits well under the differential one
-XM3 vcmfb avg ctail vss sg13_lv_nmos w=16u l=1u ng=2
-XM4 cref vcm ctail vss sg13_lv_nmos w=16u l=1u ng=2
+* error pair, W/L 48 a side like the OTA's two Wave units, 60 uA a side; L = 0.5u keeps
+* its gate at 0.12 pF against the 150k average
+XM3 vcmfb avg ctail vss sg13_lv_nmos w=24u l=0.5u ng=3
+XM4 cref vcm ctail vss sg13_lv_nmos w=24u l=0.5u ng=3
 
-* diode loads, three bias units each to match the OTA half loads
-XM5 vcmfb vcmfb vdd vdd sg13_lv_pmos w=12u l=1u ng=3
-XM6 cref cref vdd vdd sg13_lv_pmos w=12u l=1u ng=3
+* diode loads, each a copy of one side's two OTA loads, so the mirror gain is 1
+XM5A vcmfb vcmfb vdd vdd sg13_lv_pmos w=12u l=1u ng=3
+XM5B vcmfb vcmfb vdd vdd sg13_lv_pmos w=12u l=1u ng=3
+XM6A cref cref vdd vdd sg13_lv_pmos w=12u l=1u ng=3
+XM6B cref cref vdd vdd sg13_lv_pmos w=12u l=1u ng=3
 
 * start-up clamp
 * A long PMOS keeps x high while the average is below about 0.4 V, and the two followers lift the

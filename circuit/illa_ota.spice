@@ -22,9 +22,10 @@ XMT4 tail ibias vss vss sg13_lv_nmos w=21.56u l=0.9u ng=3 as=20.66p ad=20.66p ps
 XMT5 tail ibias vss vss sg13_lv_nmos w=21.56u l=0.9u ng=3 as=20.66p ad=20.66p ps=20.82u pd=20.82u
 XMT6 tail ibias vss vss sg13_lv_nmos w=21.56u l=0.9u ng=3 as=20.66p ad=20.66p ps=20.82u pd=20.82u
 
-* first-stage loads, three bias units (4u/1u, 10 uA) on each gate, gm/ID 7.5 for low noise
-XM3 o1n vbp vdd vdd sg13_lv_pmos w=12u l=1u ng=3
-XM4 o1p vbp vdd vdd sg13_lv_pmos w=12u l=1u ng=3
+* first-stage loads, two 12u/1u halves a side, all on vcmfb, gm/ID 7.5 for low noise
+* The CMFB's diodes replicate these loads, so vcmfb sets them to the replica tail's current.
+XM3 o1n vcmfb vdd vdd sg13_lv_pmos w=12u l=1u ng=3
+XM4 o1p vcmfb vdd vdd sg13_lv_pmos w=12u l=1u ng=3
 XM5 o1n vcmfb vdd vdd sg13_lv_pmos w=12u l=1u ng=3
 XM6 o1p vcmfb vdd vdd sg13_lv_pmos w=12u l=1u ng=3
 
@@ -32,7 +33,7 @@ XM6 o1p vcmfb vdd vdd sg13_lv_pmos w=12u l=1u ng=3
 XM7 out_p o1n vdd vdd sg13_lv_pmos w=240u l=0.4u ng=24
 XM8 out_n o1p vdd vdd sg13_lv_pmos w=240u l=0.4u ng=24
 
-* sink reference, two bias units into an 8u/2u diode
+* sink reference, two bias units (4u/1u on vbp, 10 uA) into an 8u/2u diode
 XM9 vbn vbp vdd vdd sg13_lv_pmos w=8u l=1u ng=2
 XM10 vbn vbn vss vss sg13_lv_nmos w=8u l=2u
 

@@ -234,6 +234,41 @@ def test_startup_refusals():
         measure.measure_startup(time, supply, [late], RAMP_END)
 
 
+@pytest.mark.parametrize("order", [1, -1])
+def test_startup_expected_finals(order):
+    time = time_axis(100e-6, 50e-9, jitter=0.5)
+    signals = [settling(time, RAMP_END + 3e-6, 2e-5), settling(time, RAMP_END + 6e-6, 0.7)][::order]
+    expected = [2e-5, 0.7][::order]
+    startup = measure.measure_startup(time, supply_ramp(time), signals, RAMP_END, expected=expected)
+    assert startup == pytest.approx(6.0, abs=0.05)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_startup_wrong_state(order):
+    # The output common mode rests at 0.4 V before the ramp ends: timed alone it reads 0
+    time = time_axis(100e-6, 50e-9, jitter=0.5)
+    signals = [settling(time, RAMP_END - 2e-6, 2e-5), settling(time, RAMP_END - 2e-6, 0.4)][::order]
+    supply = supply_ramp(time)
+    assert measure.measure_startup(time, supply, signals, RAMP_END) == 0.0
+    with pytest.raises(measure.MeasureError, match="wrong state"):
+        measure.measure_startup(time, supply, signals, RAMP_END, expected=[2e-5, 0.7][::order])
+
+
+def test_startup_expected_refusals():
+    time = time_axis(100e-6, 50e-9, jitter=0.5)
+    supply = supply_ramp(time)
+    signal = settling(time, 13e-6, 0.7)
+    with pytest.raises(measure.MeasureError, match="2 expected values for 1"):
+        measure.measure_startup(time, supply, [signal], RAMP_END, expected=[0.7, 0.7])
+    with pytest.raises(measure.MeasureError, match="dead state"):
+        measure.measure_startup(time, supply, [signal], RAMP_END, expected=[0.0])
+
+    # The band is relative to the expected value: 0.7 against 0.6 is outside 10%, inside 20%
+    with pytest.raises(measure.MeasureError, match="wrong state"):
+        measure.measure_startup(time, supply, [signal], RAMP_END, expected=[0.6])
+    assert measure.measure_startup(time, supply, [signal], RAMP_END, band=0.2, expected=[0.6]) > 0
+
+
 # Spur records
 
 def supply_spur(time, amplitude):
@@ -325,6 +360,27 @@ def test_cli_startup_and_spur(tmp_path):
     result = run_cli("spur", tmp_path / "spur.txt", "--f", "50e6", "--ref", "0.4")
     assert result.returncode == 0, result.stderr
     assert figures(result.stdout) == {"spur_dbc": pytest.approx(-40.0, abs=0.05)}
+
+
+def test_cli_startup_expected(tmp_path):
+    time = time_axis(100e-6, 50e-9, jitter=0.5)
+    signals = [settling(time, RAMP_END + 3e-6, 2e-5), settling(time, RAMP_END - 2e-6, 0.4)]
+    write_record(tmp_path / "startup.txt", time, supply_ramp(time), *signals)
+    (tmp_path / "good.txt").write_text(" 1.08e+00  2.0e-05  1.08e+00  4.1e-01 \n")
+    (tmp_path / "wrong.txt").write_text(" 1.08e+00  2.0e-05  1.08e+00  7.0e-01 \n")
+    (tmp_path / "two.txt").write_text(" 1.08e+00  2.0e-05  1.08e+00  7.0e-01 \n" * 2)
+    (tmp_path / "short.txt").write_text(" 1.08e+00  2.0e-05 \n")
+    (tmp_path / "garbled.txt").write_text(" 1.08e+00  2.0e-05  1.08e+00  0.7V \n")
+    arguments = ["startup", "startup.txt", "--final-time", RAMP_END, "--expected"]
+
+    result = run_cli(*arguments, "good.txt", signoff_dir=tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert figures(result.stdout)["startup_us"] == pytest.approx(3.0, abs=0.05)
+    assert_refused(run_cli(*arguments, "wrong.txt", signoff_dir=tmp_path), "wrong state")
+    assert_refused(run_cli(*arguments, "two.txt", signoff_dir=tmp_path), "2 rows")
+    assert_refused(run_cli(*arguments, "short.txt", signoff_dir=tmp_path), "1 vectors, expected 2")
+    assert_refused(run_cli(*arguments, "garbled.txt", signoff_dir=tmp_path), "not a number")
+    assert_refused(run_cli(*arguments, "absent.txt", signoff_dir=tmp_path), "no such file")
 
 
 def test_cli_refusals(tmp_path):
