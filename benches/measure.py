@@ -242,7 +242,8 @@ def measure_startup(time, supply, signals, final_time, band=0.1, expected=None):
         settled = settle_time(time, values, final, band)
         if settled is None:
             raise MeasureError(f"signal {index} is still outside its band at the end of the record")
-        progress(f"signal {index}: final {final:.6g}, settled at {settled:.6g} s")
+        against = "" if expected is None else f" (expected {expected[index - 1]:.6g})"
+        progress(f"signal {index}: final {final:.6g}{against}, settled at {settled:.6g} s")
         worst = max(worst, settled - final_time)
     return max(worst, 0.0) * 1e6
 

@@ -10,21 +10,24 @@ XCB out_n avg cap_cmim w=8.1u l=8.1u
 
 * replica of the OTA's input stage
 * The tail copies the OTA tail's six Wave units on the same gate (ibias is the OTA's tail
-* diode), and the pair runs at the same current density, so ctail sits within 50 mV of the
+* diode), and the pair runs at the same current density, so each tail half sits within 50 mV of the
 * OTA's tail node. The two tails then carry the same Vds-dependent ratio error, about +13%
 * at fast_hot, and the loop no longer spends its error on it.
 * unit R1 = 3.0u, R2 = 3.9u: W/L = 23.95, L = 0.9u, W = 21.56u, 20 uA at typical
-XT1 ctail ibias vss vss sg13_lv_nmos w=21.56u l=0.9u ng=3 as=20.66p ad=20.66p ps=20.82u pd=20.82u
-XT2 ctail ibias vss vss sg13_lv_nmos w=21.56u l=0.9u ng=3 as=20.66p ad=20.66p ps=20.82u pd=20.82u
-XT3 ctail ibias vss vss sg13_lv_nmos w=21.56u l=0.9u ng=3 as=20.66p ad=20.66p ps=20.82u pd=20.82u
-XT4 ctail ibias vss vss sg13_lv_nmos w=21.56u l=0.9u ng=3 as=20.66p ad=20.66p ps=20.82u pd=20.82u
-XT5 ctail ibias vss vss sg13_lv_nmos w=21.56u l=0.9u ng=3 as=20.66p ad=20.66p ps=20.82u pd=20.82u
-XT6 ctail ibias vss vss sg13_lv_nmos w=21.56u l=0.9u ng=3 as=20.66p ad=20.66p ps=20.82u pd=20.82u
+XT1 ctaila ibias vss vss sg13_lv_nmos w=21.56u l=0.9u ng=3 as=20.66p ad=20.66p ps=20.82u pd=20.82u
+XT2 ctaila ibias vss vss sg13_lv_nmos w=21.56u l=0.9u ng=3 as=20.66p ad=20.66p ps=20.82u pd=20.82u
+XT3 ctaila ibias vss vss sg13_lv_nmos w=21.56u l=0.9u ng=3 as=20.66p ad=20.66p ps=20.82u pd=20.82u
+XT4 ctailb ibias vss vss sg13_lv_nmos w=21.56u l=0.9u ng=3 as=20.66p ad=20.66p ps=20.82u pd=20.82u
+XT5 ctailb ibias vss vss sg13_lv_nmos w=21.56u l=0.9u ng=3 as=20.66p ad=20.66p ps=20.82u pd=20.82u
+XT6 ctailb ibias vss vss sg13_lv_nmos w=21.56u l=0.9u ng=3 as=20.66p ad=20.66p ps=20.82u pd=20.82u
 
 * error pair, W/L 48 a side like the OTA's two Wave units, 60 uA a side; L = 0.5u keeps
 * its gate at 0.12 pF against the 150k average
-XM3 vcmfb avg ctail vss sg13_lv_nmos w=24u l=0.5u ng=3
-XM4 cref vcm ctail vss sg13_lv_nmos w=24u l=0.5u ng=3
+* The tail is split and XRD (3.9k, 2/gm) halves the pair's gm, which holds the common-mode
+* crossover near 16 MHz, under half the differential one at fast_cold.
+XM3 vcmfb avg ctaila vss sg13_lv_nmos w=24u l=0.5u ng=3
+XM4 cref vcm ctailb vss sg13_lv_nmos w=24u l=0.5u ng=3
+XRD ctaila ctailb vss rppd w=1u l=15u ; 3.9k
 
 * diode loads, each a copy of one side's two OTA loads, so the mirror gain is 1
 XM5A vcmfb vcmfb vdd vdd sg13_lv_pmos w=12u l=1u ng=3

@@ -1,0 +1,152 @@
+Design notes
+============
+
+Each note below is a failure met while the first cut was built, with its
+symptom, its cause and the fix that stands in the sources. Figures come from
+ngspice runs on the schematic (``signoff sim`` or ``signoff run`` on
+``signoff/illa.toml``), unless a note says otherwise.
+
+Wide single fingers in the PSP model
+------------------------------------
+
+Symptom
+   A 20 um single-finger PMOS carried about half the current of two 10 um
+   fingers at the same bias, and a 40 um finger collapsed. NMOS current per
+   micrometre rose with W.
+
+Cause
+   The SG13G2 PSP cards are not meant for one finger much wider than 10 um.
+
+Fix
+   Every device keeps its fingers at 10 um or less through ``ng``. The Wave
+   units are entered with ``ng=3``, so the model sees three fingers of about
+   8 um, and their junction areas are those of the drawn ring.
+
+Low open-loop gain of the first OTA
+-----------------------------------
+
+Symptom
+   The first OTA had about 50 dB of DC gain, and the 12 dB step came out
+   0.1 dB low at typical.
+
+Cause
+   The Wave pair at L = 0.81 um and the second stage at L = 0.2 um were set
+   by output conductance. Long-channel lv NMOS reaches only about 33 for
+   gm/gds at L = 1 um in the gm/ID tables, because the halo implant keeps
+   gds high.
+
+Fix
+   Pair L 1.05 um, second stage L 0.4 um and sinks L 2 um. The DC gain is
+   about 54 dB, and the 12 dB step meets its row with about 0.02 dB to spare
+   at fast_hot. More gain needs a gain-boosted or cascoded first stage, which
+   the 1.08 V supply leaves little room for.
+
+Output common mode 70 mV high
+-----------------------------
+
+Symptom
+   The output common mode sat at 0.737 V at typical and 0.773 V at fast_hot
+   against vcm = 0.7 V. With the outputs 70 mV high, the second-stage PMOS
+   ran out of headroom at the 0.9 V peak, and THD at 12 dB was -57 dBc at
+   slow_hot.
+
+Cause
+   The Wave tail mirror delivers 8% (typical) to 13% (fast_hot) more than
+   its ratio, because its diode sits at Vgs = 0.2 to 0.25 V while the tail
+   node sits at 0.37 to 0.43 V, and the halo-implanted lv NMOS loses output
+   resistance in a way that a longer L does not cure (L = 2 um still gave
+   +12%). The common-mode loop had to absorb that current error through a
+   diode-loaded error pair of gain near 1, so the error appeared almost
+   unattenuated at the outputs. Widening the error pair (4 um to 16 um) only
+   helped a little.
+
+Fix
+   The CMFB became a replica of the OTA's input stage. Its tail is six copies
+   of the Wave tail unit on the OTA's own tail-diode gate, its pair runs at the
+   same current density, and each of its diode loads copies the two loads of
+   one OTA side. All four first-stage loads now hang on vcmfb, and the 10 uA
+   CMFB current output of the bias block was removed. Both tails carry the same
+   ratio error, so the loop corrects only the small PMOS mismatch that is left.
+   Before the change below, the output common mode was 0.704 to 0.709 V over
+   the five corners (operating points of the gain bench's netlist), and THD
+   at slow_hot improved to -65.9 dBc.
+
+Common-mode margin after the replica CMFB
+-----------------------------------------
+
+Symptom
+   With the replica CMFB, cm_pm fell to 49.2 degrees at fast_cold, with the
+   common-mode crossover at 35 MHz.
+
+Cause
+   The new error pair carries 60 uA a side, so its gm at fast_cold (0.64 mS)
+   put the common-mode crossover above half the differential one.
+
+Fix
+   The CMFB tail is split into two halves of three units, joined by a 3.9k
+   rppd (XRD), which halves the pair's gm. The crossover at fast_cold dropped to
+   16 MHz and cm_pm rose to 60.3 degrees. The output common mode moved to
+   0.713 to 0.726 V over the five corners, still a third of the original error,
+   and THD at slow_hot is -63.5 dBc in the whole ``signoff run`` whose table is
+   given in README.md.
+
+THD bench at four times the swing
+---------------------------------
+
+Symptom
+   The first THD bench drove 1.6 Vppd at the output and read about -30 dBc.
+
+Cause
+   The ``amp`` parameter was applied per side, while the row is written for a
+   differential peak.
+
+Fix
+   ``amp`` is the differential peak in every bench, split as ``amp/2`` on each
+   side. The THD bench uses 0.1 V, which the 12 dB step turns into 0.8 Vppd.
+
+Measurement on a noise analysis
+-------------------------------
+
+Symptom
+   ngspice refused ``meas`` on the noise plot.
+
+Fix
+   The noise bench runs a single-point ``noise`` at 1 MHz and prints the
+   input-referred density from the vector directly.
+
+Start-up bench that could not see the second state
+--------------------------------------------------
+
+Symptom
+   The first start-up bench held the sensor inputs at 0.7 V while the supply
+   ramped, so the outputs never started near 0 V and the common-mode start-up
+   clamp was never exercised.
+
+Fix
+   The sensor and vcm sources ramp with the supply from 0 V, and the run starts
+   with every node at 0 V (``uic``).
+
+Start-up figure that timed a wrong state
+-----------------------------------------
+
+Symptom
+   The start-up figure timed the entry of the bias current and the output
+   common mode into 10% of their own final values. An amplifier that rested
+   with its outputs near 0.4 V before the ramp ended would have read 0 us and
+   passed.
+
+Fix
+   After the transient, the bench computes the operating point at the final
+   supply and writes the expected final values (that point's bias current and
+   vcm). The measurement refuses a run whose final values lie outside 10% of
+   them. Note that a ``.nodeset`` cannot guide that operating point, because
+   with ``uic`` ngspice applies it as the initial condition of the transient
+   (the outputs started at 0.6 V). The operating point finds the running state
+   without it at all five corners.
+
+Logic supply current
+--------------------
+
+The synthesised gain control (38 cells) draws about 13 uW from vdd with a
+50 MHz clock in the tone bench, above the 10 uW that the plan allowed. The total
+power row is unaffected (0.93 mW against the specification's 3.0 mW).
