@@ -230,8 +230,8 @@ def measure_startup(time, supply, signals, final_time, band=0.1, expected=None):
         final = final_value(time, values)
         if abs(final) <= DEAD_LEVEL:
             raise MeasureError(f"signal {index} ends at {final:.3g}, the circuit is dead")
-        if expected is not None:
-            target = expected[index - 1]
+        target = None if expected is None else expected[index - 1]
+        if target is not None:
             if abs(target) <= DEAD_LEVEL:
                 raise MeasureError(f"signal {index} is expected at {target:.3g}, a dead state")
             if abs(final - target) > band * abs(target):
@@ -242,7 +242,7 @@ def measure_startup(time, supply, signals, final_time, band=0.1, expected=None):
         settled = settle_time(time, values, final, band)
         if settled is None:
             raise MeasureError(f"signal {index} is still outside its band at the end of the record")
-        against = "" if expected is None else f" (expected {expected[index - 1]:.6g})"
+        against = "" if target is None else f" (expected {target:.6g})"
         progress(f"signal {index}: final {final:.6g}{against}, settled at {settled:.6g} s")
         worst = max(worst, settled - final_time)
     return max(worst, 0.0) * 1e6
