@@ -2,15 +2,15 @@ ILLA start-up from all nodes at 0 V
 .include circuit/illa_amp.spice
 .option method=gear
 
-* supply ramp from 0 V
-vdd vdd 0 pwl(0 0 {tramp} {vdd})
+* supply, ramped from 0 V before the transient
+vdd vdd 0 pwl(0 {vdd} {tramp} {vdd})
 
 * The sensor stage and the common-mode reference come up with the supply, so the
 * outputs start near 0 V, where the loop has its second stable state.
-vcm vcm_src 0 pwl(0 0 {tramp} 0.7)
+vcm vcm_src 0 pwl(0 0.7 {tramp} 0.7)
 rcm vcm_src vcm 1k
-vsp sp 0 pwl(0 0 {tramp} 0.7)
-vsn sn 0 pwl(0 0 {tramp} 0.7)
+vsp sp 0 pwl(0 0.7 {tramp} 0.7)
+vsn sn 0 pwl(0 0.7 {tramp} 0.7)
 rsp sp inp 200
 rsn sn inn 200
 cl1 outp 0 2p
@@ -26,6 +26,22 @@ xamp vdd 0 inp inn outp outn vcm sel0 sel6 sel12 illa_amp
 .csparam supply={vdd}
 
 .control
+* Expected final values: the bias current of the running operating point, and vcm for
+* the output common mode. The measurement refuses a run that ends away from them.
+* The sources start flat at their final levels, so the point is solved at the corner's
+* supply. A point solved with the ramps in place falls back to their 0 V start when
+* Newton fails, as it does at slow_cold.
+op
+let ibias_op = @n.xamp.xota.xmt0.nsg13_lv_nmos[ids]
+let vcm_op = v(vcm)
+wrdata startup_expected.txt ibias_op vcm_op
+
+* ramp every source from 0 V
+alter @vdd[pwl] = [ 0 0 $&tramp $&supply ]
+alter @vcm[pwl] = [ 0 0 $&tramp 0.7 ]
+alter @vsp[pwl] = [ 0 0 $&tramp 0.7 ]
+alter @vsn[pwl] = [ 0 0 $&tramp 0.7 ]
+
 * sense the OTA bias current and the output common mode
 save vdd vcm outp outn @n.xamp.xota.xmt0.nsg13_lv_nmos[ids]
 let tstop = $&tramp + 30e-6
@@ -35,15 +51,5 @@ let ibias = @n.xamp.xota.xmt0.nsg13_lv_nmos[ids]
 let vocm = (v(outp)+v(outn))/2
 wrdata startup.txt v(vdd) ibias vocm
 
-* Expected final values: the bias current of the running operating point, and vcm for
-* the output common mode. The measurement refuses a run that ends away from them.
-alter @vdd[dc] = $&supply
-alter @vcm[dc] = 0.7
-alter @vsp[dc] = 0.7
-alter @vsn[dc] = 0.7
-op
-let ibias_op = @n.xamp.xota.xmt0.nsg13_lv_nmos[ids]
-let vcm_op = v(vcm)
-wrdata startup_expected.txt ibias_op vcm_op
 .endc
 .end

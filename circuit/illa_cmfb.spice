@@ -1,39 +1,51 @@
 * ILLA common-mode feedback
 
-.subckt illa_cmfb vdd vss out_p out_n vcm ibias vcmfb
+.subckt illa_cmfb vdd vss out_p out_n vcm ibias vbp vbc vbn vcmfb
 
-* output average, 150k a side, shunted against the pair's gate capacitance
+* output average, 150k a side
+* The shunts are three times the error pair's gate capacitance, so the average keeps its
+* gain well above the common-mode crossover.
 XRA out_p avg vss rppd w=0.5u l=288u
 XRB out_n avg vss rppd w=0.5u l=288u
-XCA out_p avg cap_cmim w=8.1u l=8.1u
-XCB out_n avg cap_cmim w=8.1u l=8.1u
+XCA out_p avg cap_cmim w=20u l=20u
+XCB out_n avg cap_cmim w=20u l=20u
 
-* replica of the OTA's input stage
-* The tail copies the OTA tail's six Wave units on the same gate (ibias is the OTA's tail
-* diode), and the pair runs at the same current density, so each tail half sits within 50 mV of the
-* OTA's tail node. The two tails then carry the same Vds-dependent ratio error, about +13%
-* at fast_hot, and the loop no longer spends its error on it.
-* unit R1 = 3.0u, R2 = 3.9u: W/L = 23.95, L = 0.9u, W = 21.56u, 20 uA at typical
-XT1 ctaila ibias vss vss sg13_lv_nmos w=21.56u l=0.9u ng=3 as=20.66p ad=20.66p ps=20.82u pd=20.82u
-XT2 ctaila ibias vss vss sg13_lv_nmos w=21.56u l=0.9u ng=3 as=20.66p ad=20.66p ps=20.82u pd=20.82u
-XT3 ctaila ibias vss vss sg13_lv_nmos w=21.56u l=0.9u ng=3 as=20.66p ad=20.66p ps=20.82u pd=20.82u
-XT4 ctailb ibias vss vss sg13_lv_nmos w=21.56u l=0.9u ng=3 as=20.66p ad=20.66p ps=20.82u pd=20.82u
-XT5 ctailb ibias vss vss sg13_lv_nmos w=21.56u l=0.9u ng=3 as=20.66p ad=20.66p ps=20.82u pd=20.82u
-XT6 ctailb ibias vss vss sg13_lv_nmos w=21.56u l=0.9u ng=3 as=20.66p ad=20.66p ps=20.82u pd=20.82u
+* replica of one side of the OTA's folded first stage
+* The tail copies the OTA tail's six Wave units on the same gate, the pair copies the OTA's
+* Wave pair, and each branch copies one OTA side's folding sources, cascode and sinks. At
+* balance the diode on vcmfb carries exactly the trimmed sink current of one OTA side.
+XT1 ctaila ibias vss vss sg13_lv_nmos w=21.56u l=0.9u ng=1 as=20.66p ad=20.66p ps=20.82u pd=20.82u
+XT2 ctaila ibias vss vss sg13_lv_nmos w=21.56u l=0.9u ng=1 as=20.66p ad=20.66p ps=20.82u pd=20.82u
+XT3 ctaila ibias vss vss sg13_lv_nmos w=21.56u l=0.9u ng=1 as=20.66p ad=20.66p ps=20.82u pd=20.82u
+XT4 ctailb ibias vss vss sg13_lv_nmos w=21.56u l=0.9u ng=1 as=20.66p ad=20.66p ps=20.82u pd=20.82u
+XT5 ctailb ibias vss vss sg13_lv_nmos w=21.56u l=0.9u ng=1 as=20.66p ad=20.66p ps=20.82u pd=20.82u
+XT6 ctailb ibias vss vss sg13_lv_nmos w=21.56u l=0.9u ng=1 as=20.66p ad=20.66p ps=20.82u pd=20.82u
 
-* error pair, W/L 48 a side like the OTA's two Wave units, 60 uA a side; L = 0.5u keeps
-* its gate at 0.12 pF against the 150k average
-* The tail is split and XRD (3.9k, 2/gm) halves the pair's gm, which holds the common-mode
-* crossover near 16 MHz, under half the differential one at fast_cold.
-XM3 vcmfb avg ctaila vss sg13_lv_nmos w=24u l=0.5u ng=3
-XM4 cref vcm ctailb vss sg13_lv_nmos w=24u l=0.5u ng=3
-XRD ctaila ctailb vss rppd w=1u l=15u ; 3.9k
+* error pair, two Wave units a side like the OTA's
+* XRD (3.9k) splits the tail and holds the common-mode crossover near 15 MHz.
+XM3A fa avg ctaila vss sg13_lv_nmos w=25.15u l=1.05u ng=1 as=26.78p ad=26.78p ps=23.87u pd=23.87u
+XM3B fa avg ctaila vss sg13_lv_nmos w=25.15u l=1.05u ng=1 as=26.78p ad=26.78p ps=23.87u pd=23.87u
+XM4A fb vcm ctailb vss sg13_lv_nmos w=25.15u l=1.05u ng=1 as=26.78p ad=26.78p ps=23.87u pd=23.87u
+XM4B fb vcm ctailb vss sg13_lv_nmos w=25.15u l=1.05u ng=1 as=26.78p ad=26.78p ps=23.87u pd=23.87u
+XRD ctaila ctailb vss rppd w=1u l=15u
 
-* diode loads, each a copy of one side's two OTA loads, so the mirror gain is 1
-XM5A vcmfb vcmfb vdd vdd sg13_lv_pmos w=12u l=1u ng=3
-XM5B vcmfb vcmfb vdd vdd sg13_lv_pmos w=12u l=1u ng=3
-XM6A cref cref vdd vdd sg13_lv_pmos w=12u l=1u ng=3
-XM6B cref cref vdd vdd sg13_lv_pmos w=12u l=1u ng=3
+* folding sources and cascodes, as in the OTA
+XP1 fa vbp vdd vdd sg13_lv_pmos w=22u l=1u ng=3
+XP2 fa vbp vdd vdd sg13_lv_pmos w=22u l=1u ng=3
+XP3 fb vbp vdd vdd sg13_lv_pmos w=22u l=1u ng=3
+XP4 fb vbp vdd vdd sg13_lv_pmos w=22u l=1u ng=3
+XC1 vcmfb vbc fa vdd sg13_lv_pmos w=38u l=0.4u ng=4
+XC2 cref vbc fb vdd sg13_lv_pmos w=38u l=0.4u ng=4
+
+* sinks, fixed part on vbn and the trimmed part as diodes
+XN1 vcmfb vbn vss vss sg13_lv_nmos w=6.4u l=8u
+XN2 vcmfb vbn vss vss sg13_lv_nmos w=6.4u l=8u
+XN3 cref vbn vss vss sg13_lv_nmos w=6.4u l=8u
+XN4 cref vbn vss vss sg13_lv_nmos w=6.4u l=8u
+XK1 vcmfb vcmfb vss vss sg13_lv_nmos w=4.4u l=3u
+XK2 vcmfb vcmfb vss vss sg13_lv_nmos w=4.4u l=3u
+XK3 cref cref vss vss sg13_lv_nmos w=4.4u l=3u
+XK4 cref cref vss vss sg13_lv_nmos w=4.4u l=3u
 
 * start-up clamp
 * A long PMOS keeps x high while the average is below about 0.4 V, and the two followers lift the
@@ -45,5 +57,7 @@ XM10 vdd x out_n vss sg13_lv_nmos w=2u l=0.5u
 
 * wire loads
 XCW1 avg vss cparasitic c=10f
-XCW2 vcmfb vss cparasitic c=20f
+XCW2 vcmfb vss cparasitic c=10f
+XCW3 fa vss cparasitic c=10f
+XCW4 fb vss cparasitic c=10f
 .ends illa_cmfb

@@ -1,51 +1,71 @@
 * ILLA two-stage Miller OTA
 
-.subckt illa_ota vdd vss in_p in_n out_p out_n ibias vbp vcmfb
+.subckt illa_ota vdd vss in_p in_n out_p out_n ibias vbp vcmfb vbc vbn
 
 * Wave input pair, two units a side in common centroid
-* unit R1 = 3.5u, R2 = 4.55u: W/L = 2 pi / ln(1.3) = 23.95, L = 1.05u, W = 25.15u
-* gm/ID 18 at 64 uA a side, 53 um^2 a side for offset, L = 1.05u for the pair's output resistance
-* ng=3 keeps the model's finger under 10 um
-XM1A o1n in_p tail vss sg13_lv_nmos w=25.15u l=1.05u ng=3 as=26.78p ad=26.78p ps=23.87u pd=23.87u
-XM1B o1n in_p tail vss sg13_lv_nmos w=25.15u l=1.05u ng=3 as=26.78p ad=26.78p ps=23.87u pd=23.87u
-XM2A o1p in_n tail vss sg13_lv_nmos w=25.15u l=1.05u ng=3 as=26.78p ad=26.78p ps=23.87u pd=23.87u
-XM2B o1p in_n tail vss sg13_lv_nmos w=25.15u l=1.05u ng=3 as=26.78p ad=26.78p ps=23.87u pd=23.87u
+* unit R1 = 3.5u, R2 = 4.55u: W/L = 2 pi / ln(1.3) = 23.95, L = 1.05u, W = 25.15u, one S-gate finger
+* gm/ID 18 at 68 uA a side, 53 um^2 a side for offset
+XM1A f1n in_p tail vss sg13_lv_nmos w=25.15u l=1.05u ng=1 as=26.78p ad=26.78p ps=23.87u pd=23.87u
+XM1B f1n in_p tail vss sg13_lv_nmos w=25.15u l=1.05u ng=1 as=26.78p ad=26.78p ps=23.87u pd=23.87u
+XM2A f1p in_n tail vss sg13_lv_nmos w=25.15u l=1.05u ng=1 as=26.78p ad=26.78p ps=23.87u pd=23.87u
+XM2B f1p in_n tail vss sg13_lv_nmos w=25.15u l=1.05u ng=1 as=26.78p ad=26.78p ps=23.87u pd=23.87u
 
-* Wave tail mirror, 20 uA reference into six units for 120 uA
-* unit R1 = 3.0u, R2 = 3.9u: W/L = 23.95, L = 0.9u, W = 21.56u, gm/ID 17 at 20 uA
-* L of 0.9u holds the ratio within 2% over the 0.1 V between diode and tail drains
-XMT0 ibias ibias vss vss sg13_lv_nmos w=21.56u l=0.9u ng=3 as=20.66p ad=20.66p ps=20.82u pd=20.82u
-XMT1 tail ibias vss vss sg13_lv_nmos w=21.56u l=0.9u ng=3 as=20.66p ad=20.66p ps=20.82u pd=20.82u
-XMT2 tail ibias vss vss sg13_lv_nmos w=21.56u l=0.9u ng=3 as=20.66p ad=20.66p ps=20.82u pd=20.82u
-XMT3 tail ibias vss vss sg13_lv_nmos w=21.56u l=0.9u ng=3 as=20.66p ad=20.66p ps=20.82u pd=20.82u
-XMT4 tail ibias vss vss sg13_lv_nmos w=21.56u l=0.9u ng=3 as=20.66p ad=20.66p ps=20.82u pd=20.82u
-XMT5 tail ibias vss vss sg13_lv_nmos w=21.56u l=0.9u ng=3 as=20.66p ad=20.66p ps=20.82u pd=20.82u
-XMT6 tail ibias vss vss sg13_lv_nmos w=21.56u l=0.9u ng=3 as=20.66p ad=20.66p ps=20.82u pd=20.82u
+* Wave tail mirror, 20 uA reference into six units for 137 uA
+* unit R1 = 3.0u, R2 = 3.9u: W/L = 23.95, L = 0.9u, W = 21.56u, gm/ID 17
+XMT0 ibias ibias vss vss sg13_lv_nmos w=21.56u l=0.9u ng=1 as=20.66p ad=20.66p ps=20.82u pd=20.82u
+XMT1 tail ibias vss vss sg13_lv_nmos w=21.56u l=0.9u ng=1 as=20.66p ad=20.66p ps=20.82u pd=20.82u
+XMT2 tail ibias vss vss sg13_lv_nmos w=21.56u l=0.9u ng=1 as=20.66p ad=20.66p ps=20.82u pd=20.82u
+XMT3 tail ibias vss vss sg13_lv_nmos w=21.56u l=0.9u ng=1 as=20.66p ad=20.66p ps=20.82u pd=20.82u
+XMT4 tail ibias vss vss sg13_lv_nmos w=21.56u l=0.9u ng=1 as=20.66p ad=20.66p ps=20.82u pd=20.82u
+XMT5 tail ibias vss vss sg13_lv_nmos w=21.56u l=0.9u ng=1 as=20.66p ad=20.66p ps=20.82u pd=20.82u
+XMT6 tail ibias vss vss sg13_lv_nmos w=21.56u l=0.9u ng=1 as=20.66p ad=20.66p ps=20.82u pd=20.82u
 
-* first-stage loads, two 12u/1u halves a side, all on vcmfb, gm/ID 7.5 for low noise
-* The CMFB's diodes replicate these loads, so vcmfb sets them to the replica tail's current.
-XM3 o1n vcmfb vdd vdd sg13_lv_pmos w=12u l=1u ng=3
-XM4 o1p vcmfb vdd vdd sg13_lv_pmos w=12u l=1u ng=3
-XM5 o1n vcmfb vdd vdd sg13_lv_pmos w=12u l=1u ng=3
-XM6 o1p vcmfb vdd vdd sg13_lv_pmos w=12u l=1u ng=3
+* folding sources, two a side on vbp, 50 uA each, gm/ID 7.5 at L = 1u for low noise
+XM3 f1n vbp vdd vdd sg13_lv_pmos w=22u l=1u ng=3
+XM4 f1p vbp vdd vdd sg13_lv_pmos w=22u l=1u ng=3
+XM5 f1n vbp vdd vdd sg13_lv_pmos w=22u l=1u ng=3
+XM6 f1p vbp vdd vdd sg13_lv_pmos w=22u l=1u ng=3
 
-* second stage, 200 uA a side, gm/ID 16 at L = 0.4u for headroom at the 0.9 V peak and gain
-XM7 out_p o1n vdd vdd sg13_lv_pmos w=240u l=0.4u ng=24
-XM8 out_n o1p vdd vdd sg13_lv_pmos w=240u l=0.4u ng=24
+* PMOS cascodes, 32 uA a side, gm/ID 14 at L = 0.4u
+XMC1 o1n vbc f1n vdd sg13_lv_pmos w=38u l=0.4u ng=4
+XMC2 o1p vbc f1p vdd sg13_lv_pmos w=38u l=0.4u ng=4
 
-* sink reference, two bias units (4u/1u on vbp, 10 uA) into an 8u/2u diode
+* first-stage sinks, a fixed part on vbn and a trimmed part on vcmfb
+* The fixed part stays well under the smallest folded current, so the common-mode loop
+* keeps authority over the output in every state. L = 6u and 3u for output resistance.
+XMB1 o1n vbn vss vss sg13_lv_nmos w=6.4u l=8u
+XMB2 o1p vbn vss vss sg13_lv_nmos w=6.4u l=8u
+XMB3 o1n vbn vss vss sg13_lv_nmos w=6.4u l=8u
+XMB4 o1p vbn vss vss sg13_lv_nmos w=6.4u l=8u
+XMK1 o1n vcmfb vss vss sg13_lv_nmos w=4.4u l=3u
+XMK2 o1p vcmfb vss vss sg13_lv_nmos w=4.4u l=3u
+XMK3 o1n vcmfb vss vss sg13_lv_nmos w=4.4u l=3u
+XMK4 o1p vcmfb vss vss sg13_lv_nmos w=4.4u l=3u
+
+* cascode bias, 10 uA; XMBA runs in triode and drops about the folding sources' Vdsat
+XMBA xbc vbc vdd vdd sg13_lv_pmos w=1u l=1u
+XMBB vbc vbc xbc vdd sg13_lv_pmos w=10u l=0.4u
+XMBN vbc vbn vss vss sg13_lv_nmos w=4u l=2u
+
+* sink reference, two bias units (20 uA) into an 8u/2u diode
 XM9 vbn vbp vdd vdd sg13_lv_pmos w=8u l=1u ng=2
 XM10 vbn vbn vss vss sg13_lv_nmos w=8u l=2u
 
-* output sinks, ten diodes each (200 uA), gm/ID 11, L = 2u for output resistance
-XM11 out_p vbn vss vss sg13_lv_nmos w=80u l=2u ng=10
-XM12 out_n vbn vss vss sg13_lv_nmos w=80u l=2u ng=10
+* second stage, NMOS drivers at 300 uA, gm/ID 13 at L = 0.7u
+XM7 out_p o1n vss vss sg13_lv_nmos w=36u l=0.7u ng=6
+XM8 out_n o1p vss vss sg13_lv_nmos w=36u l=0.7u ng=6
 
-* Miller compensation, Cc 1.6 pF with Rz near 1/gm of the second stage
+* output loads, gm/ID 14 at L = 1u, so Vdsat stays near 0.12 V at the 0.9 V peak
+XM11 out_p vbo vdd vdd sg13_lv_pmos w=480u l=1u ng=48
+XM12 out_n vbo vdd vdd sg13_lv_pmos w=480u l=1u ng=48
+XMD vbo vbo vdd vdd sg13_lv_pmos w=16u l=1u ng=2
+XMDN vbo vbn vss vss sg13_lv_nmos w=4u l=2u
+
+* Miller compensation, Cc 1.6 pF, Rz above 1/gm of the second stage for phase lead
 XCC1 o1n zp cap_cmim w=32.6u l=32.6u
-XRZ1 zp out_p vss rppd w=2u l=2u
+XRZ1 zp out_p vss rppd w=2u l=4u
 XCC2 o1p zn cap_cmim w=32.6u l=32.6u
-XRZ2 zn out_n vss rppd w=2u l=2u
+XRZ2 zn out_n vss rppd w=2u l=4u
 
 * wire loads
 XCW1 in_p vss cparasitic c=15f
@@ -55,4 +75,8 @@ XCW4 o1p vss cparasitic c=10f
 XCW5 tail vss cparasitic c=10f
 XCW6 out_p vss cparasitic c=30f
 XCW7 out_n vss cparasitic c=30f
+XCW8 f1n vss cparasitic c=10f
+XCW9 f1p vss cparasitic c=10f
+XCW10 vcmfb vss cparasitic c=10f
+XCW11 vbc vss cparasitic c=10f
 .ends illa_ota
