@@ -40,3 +40,15 @@ signoff: deps all
 
 clean:
 	rm -rf build
+
+# Runs recorded outside CI
+.PHONY: crossings gain-mismatch
+JOBS ?= 4
+
+# Run each block's shortest benches at the crossings of the ranges
+crossings:
+	$(PYTHON) sizing/crossings.py --jobs $(JOBS)
+
+# Run 30 mismatch samples of the step gains at the worst corner
+gain-mismatch:
+	$(PYTHON) sizing/gain_mismatch.py
