@@ -1,0 +1,48 @@
+# Recorded runs
+
+The files here are the records of runs that are too long or too broad for CI. Each is written by a make target, names the revision it ran on, and is committed with its generator. Every figure in them comes from the schematic netlists with estimated wire loads. None comes from a layout.
+
+| File | Target | Generator | Run time on 8 cores |
+|---|---|---|---|
+| crossings.txt | `make crossings` | sizing/crossings.py | 47 s (98 runs, 4 at a time) |
+| gain_mismatch.txt | `make gain-mismatch` | sizing/gain_mismatch.py | 6 s |
+
+## Crossings
+
+`make crossings` writes build/crossings.toml, which includes signoff/illa.toml and adds each crossing as a `[[corner]]`, checks it with `signoff validate`, and runs the shortest bench of each block at every crossing, each run in its own folder under build/crossings/. The benches are startup (bias, at tramp 1e-6 and 1e-3 s), loop, gain and openloop (OTA with the network), and cmloop and outcm (CMFB). Typical passives are written by leaving res, cap and hbt out of the corner.
+
+A figure that misses its row is written as MISSED and does not stop the target. A run that crashes, prints no figure or prints a line that can't be read is written as RUN FAILED, and the target then exits non-zero. Set `JOBS` to change how many runs go at once.
+
+Note that signoff accepts a configuration in which an added corner has the name of an included one, and then runs the included corner without a word. The generator therefore refuses any crossing whose name is already a corner, which is why the fs crossing at 1.08 V and 85 C with typical passives is fs_hot_low_typ and not fs_hot_low.
+
+## Gain mismatch
+
+`make gain-mismatch` runs the gain bench at every corner of signoff/illa.toml, picks the corner where the 12 dB step lies closest to an edge of its window, and runs 30 mismatch samples there. The record gives the mean, sigma, least and greatest gain of each step and whether the mean plus or minus 3 sigma lies inside the step's window. The corner figures are kept in build/gain_mismatch/corners.txt for the tap centring below.
+
+## String width
+
+The sigma of each step over 30 samples at typical was measured for each rppd width of the feedback strings, with the same resistance per segment, by `python3 sizing/taps.py --width W --write` in a scratch copy of the project followed by `signoff sim signoff/illa.toml gain --corner typical --samples 30`.
+
+| Width (um) | gain0 sigma (dB) | gain6 sigma (dB) | gain12 sigma (dB) |
+|---|---|---|---|
+| 1 | 0.0278 | 0.0266 | 0.0320 |
+| 2 | 0.0127 | 0.0126 | 0.0151 |
+| 3 | 0.0082 | 0.0082 | 0.0098 |
+| 4 | 0.0060 | 0.0061 | 0.0073 |
+| 6 | 0.0039 | 0.0040 | 0.0048 |
+
+The kit's rppd mismatch model varies the sheet resistance by 1.5 % over the square root of the area in square micrometres, and the width and length by 0.01 um over the square root of the other dimension. At a fixed resistance the length grows with the width, so the sigma falls about as 1/W. The strings use w = 4 um. Wider strings cost little at fast_cold (`signoff sim signoff/illa.toml bandwidth loop --corner fast_cold`): bandwidth12 is 28.38 MHz with the 1 um strings and 28.42 MHz with the centred 4 um strings, and loop_pm is 66.36 and 66.25 degrees.
+
+At fs_hot_low the transistors add their own share, which wider strings do not remove. With the string mismatch switched off (mm_ok=0 on every rppd, scratch copy), 30 samples gave a sigma of 0.0108, 0.0037 and 0.0035 dB for gain0, gain6 and gain12 at fs_hot_low, against 0.0003 dB at typical.
+
+## Tap centring
+
+sizing/taps.py reads the gain of each step at every corner from saved `signoff sim` output, moves the middle of each step's spread over the corners to the middle of its window, and prints the eight rppd and eight cap_cmim lines of circuit/illa_network.spice. The total resistance of each string is kept. The resistance per micrometre and the heads' resistance of rppd at the chosen width come from two ngspice runs of different lengths, and each segment's cap_cmim keeps a 15 ns time constant. Run it again whenever the OTA changes:
+
+```
+make gain-mismatch
+python3 sizing/taps.py --log build/gain_mismatch/corners.txt --write
+make gain-mismatch
+```
+
+The second `make gain-mismatch` records the centred strings. One pass was enough on the OTA of revision f192fd7, where the centring moved the middle of each spread to within 0.001 dB of its window's middle.
