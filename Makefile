@@ -40,3 +40,16 @@ signoff: deps all
 
 clean:
 	rm -rf build
+
+# drawn core
+LAYOUT_SOURCES = layout/illa_ota.py layout/parts.py layout/route.py layout/wave.py layout/pcells.py layout/netlist.py layout/rules.py sizing/wave.py
+
+.PHONY: layout layout-png
+
+layout: deps build/gds/illa_ota.gds
+
+build/gds/illa_ota.gds: circuit/illa_ota.spice $(LAYOUT_SOURCES)
+	$(PYTHON) layout/illa_ota.py --out $@
+
+layout-png: layout
+	$(PYTHON) layout/png.py build/gds/illa_ota.gds doc/plots/illa_ota_layout.png

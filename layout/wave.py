@@ -213,8 +213,9 @@ def tie_ring(cell, outer, width):
                                         (inner[2] - r.PSD_OVER, inner[3] - r.PSD_OVER)), "not")
     for polygon in psd:
         cell.add(gdstk.Polygon(polygon.points, **r.PSD))
-    tie_contacts(cell, (x0, y0, x1, y0 + width))
-    tie_contacts(cell, (x0, y1 - width, x1, y1))
+    # Rows stop short of the corners, so rings of neighbouring units may overlap
+    tie_contacts(cell, (x0 + width, y0, x1 - width, y0 + width))
+    tie_contacts(cell, (x0 + width, y1 - width, x1 - width, y1))
     tie_contacts(cell, (x0, y0 + width, x0 + width, y1 - width), vertical=True)
     tie_contacts(cell, (x1 - width, y0 + width, x1, y1 - width), vertical=True)
 
