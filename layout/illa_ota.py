@@ -115,62 +115,113 @@ def tie_row(block, name, left, right, y, kind, net):
     return y + part.box[3] - part.box[1]
 
 
+def is_unit(device, size):
+    if device.model != "sg13_lv_nmos":
+        return False
+    w, l = netlist.value(device.params["w"]), netlist.value(device.params["l"])
+    return abs(w / (size[0] / UM) - 1) < 0.01 and abs(l / (size[1] / UM) - 1) < 0.01
+
+
+def centroid(count):
+    """Rows of A and B units in common centroid (AB over BA, ABBA over BAAB), a dummy at each end."""
+    if count % 2:
+        raise ValueError("the pair needs an even count of units a side")
+    first = "AB" if count == 2 else "".join("ABBA"[k % 4] for k in range(count))
+    second = first.translate(str.maketrans("AB", "BA"))
+    return ["D" + first + "D", "D" + second + "D"]
+
+
+def interleave(first, second):
+    out = []
+    for a, b in zip(first, second):
+        out += [a, b]
+    return out + first[len(second):] + second[len(first):]
+
+
 def build(source, out):
     ports, devices_list = netlist.read(source, "illa_ota")
     devices = {device.name: device for device in devices_list if device.model != "cparasitic"}
     builder = Builder("ota")
     block = Block("illa_ota")
+    net = {name: terminals(device) for name, device in devices.items()}
+    by_model = lambda model: [name for name, device in devices.items() if device.model == model]  # noqa: E731
 
-    # tail mirror with its diode in the middle, then the sink diode
+    # sort the devices into their places
+    pair_a = [name for name, device in devices.items() if is_unit(device, PAIR_UNIT) and net[name]["g"] == "in_p"]
+    pair_b = [name for name, device in devices.items() if is_unit(device, PAIR_UNIT) and net[name]["g"] == "in_n"]
+    tail = [name for name, device in devices.items() if is_unit(device, TAIL_UNIT)]
+    tail_diode = [name for name in tail if net[name]["d"] == net[name]["g"]]
+    tail_out = [name for name in tail if name not in tail_diode]
+    plain_n = [name for name in by_model("sg13_lv_nmos") if name not in pair_a + pair_b + tail]
+    sinks = {side: [name for name in plain_n if net[name]["d"] == side] for side in ("out_p", "out_n")}
+    other_n = [name for name in plain_n if name not in sinks["out_p"] + sinks["out_n"]]
+    pmos = by_model("sg13_lv_pmos")
+    second = {side: [name for name in pmos if net[name]["d"] == side] for side in ("out_p", "out_n")}
+    loads = {side: [name for name in pmos if net[name]["d"] == side] for side in ("o1n", "o1p")}
+    other_p = [name for name in pmos if name not in sum(second.values(), []) + sum(loads.values(), [])]
+    caps = {net[name]["plus"]: name for name in by_model("cap_cmim")}
+    resistors = by_model("rppd")
+
+    # tail mirror with its diode in the middle
     y = 0.0
-    tail = ["XMT1", "XMT2", "XMT3", "XMT0", "XMT4", "XMT5", "XMT6"]
-    y = row(block, builder, devices, tail, y, gap=-r.TIE_WIDTH, mirror_right=False) + ROW_GAP
+    half = len(tail_out) // 2
+    order = tail_out[:half] + tail_diode + tail_out[half:]
+    y = row(block, builder, devices, order, y, gap=-r.TIE_WIDTH, mirror_right=False) + ROW_GAP
 
-    # input pair in common centroid with dummies, sinks on both sides
-    pair = {"rows": ["DABD", "DBAD"], "groups": {"A": ["XM1A", "XM1B"], "B": ["XM2A", "XM2B"]}}
+    # input pair in common centroid with dummies, sinks on both sides, other NMOS beyond
+    pair = {"rows": centroid(len(pair_a)), "groups": {"A": pair_a, "B": pair_b}}
+    if len(pair_a) != len(pair_b):
+        raise ValueError("the pair's sides differ in unit count")
     pair_bottom = y
     pair_top = wave_array(block, builder, devices, pair, y, {"d": "vss", "g": "vss", "s": "vss", "b": "vss"})
-    sink = builder.part(devices["XM11"])
-    unit_width = builder.part(devices["XM1A"]).box[2] - builder.part(devices["XM1A"]).box[0]
+    unit_width = builder.part(devices[pair_a[0]]).box[2] - builder.part(devices[pair_a[0]]).box[0]
     pair_half = (len(pair["rows"][0]) * (unit_width - r.TIE_WIDTH) + r.TIE_WIDTH) / 2
-    sink_width = sink.box[2] - sink.box[0]
-    for name, sign in (("XM11", -1), ("XM12", 1)):
-        x = -pair_half - GAP - sink_width if sign < 0 else pair_half + GAP
-        tie_row(block, f"ota_sink_tie_{name}", x, x + sink_width, pair_bottom, "p", "vss")
-        block.place(name, sink, x, pair_bottom + 2.0, terminals(devices[name]), mirror=sign > 0)
-    diode = builder.part(devices["XM10"])
-    diode_width = diode.box[2] - diode.box[0]
-    x = -pair_half - 2 * GAP - sink_width - diode_width
-    tie_row(block, "ota_diode_tie", x, x + diode_width, pair_bottom, "p", "vss")
-    block.place("XM10", diode, x, pair_bottom + 2.0, terminals(devices["XM10"]))
+    for side, sign in (("out_p", -1), ("out_n", 1)):
+        x = -pair_half - GAP if sign < 0 else pair_half + GAP
+        names = sinks[side] + (other_n if sign < 0 else [])
+        for name in names:
+            part = builder.part(devices[name])
+            width = part.box[2] - part.box[0]
+            left = x - width if sign < 0 else x
+            tie_row(block, f"ota_tie_{name}", left, left + width, pair_bottom, "p", "vss")
+            block.place(name, part, left, pair_bottom + 2.0, net[name], mirror=sign > 0)
+            x += sign * (width + GAP)
     y = pair_top + ROW_GAP
 
     # channel
     channel = y
     order = ["vss", "tail", "in_p", "in_n", "o1n", "o1p", "ibias", "vbn", "vbp", "vcmfb", "zp", "zn", "out_p", "out_n", "vdd"]
-    nets = {net for device in devices.values() for net in terminals(device).values()}
-    count = len(nets | {"vss", "vdd"})
-    y = channel + count * 1.0 + ROW_GAP
+    nets = {name for terminal in net.values() for name in terminal.values()}
+    y = channel + len(nets | {"vss", "vdd"}) * 1.0 + ROW_GAP
 
-    # first-stage loads around the sink reference, second stage outside, in one well
-    pmos = ["XM7", "XM3", "XM4", "XM9", "XM6", "XM5", "XM8"]
+    # first-stage loads around the other PMOS, second stage outside, in one well
+    k = (len(loads["o1n"]) + 1) // 2
+    left_loads = interleave(loads["o1n"][:k], loads["o1p"][:k])
+    right_loads = interleave(loads["o1n"][k:], loads["o1p"][k:])[::-1]
+    placement = second["out_p"] + left_loads + other_p + right_loads + second["out_n"]
     pmos_bottom = y + 1.0
-    pmos_top = row(block, builder, devices, pmos, pmos_bottom)
-    left = min(one.box[0] for one in block.placed if one.name in pmos) - 0.6
-    right = max(one.box[2] for one in block.placed if one.name in pmos) + 0.6
+    pmos_top = row(block, builder, devices, placement, pmos_bottom)
+    left = min(one.box[0] for one in block.placed if one.name in placement) - 0.6
+    right = max(one.box[2] for one in block.placed if one.name in placement) + 0.6
     tie_top = tie_row(block, "ota_ntap", left + 0.4, right - 0.4, pmos_top + 0.6, "n", "vdd")
     block.cell.add(gdstk.rectangle((snap(left), snap(pmos_bottom - 0.2)), (snap(right), snap(tie_top + 0.4)), **r.NWELL))
 
     # Miller capacitors and zero resistors at both ends
-    cap = builder.part(devices["XCC1"])
-    cap_width = cap.box[2] - cap.box[0]
-    res = builder.part(devices["XRZ1"])
-    for cap_name, res_name, sign in (("XCC1", "XRZ1", -1), ("XCC2", "XRZ2", 1)):
+    for side, sign in (("o1n", -1), ("o1p", 1)):
+        cap_name = caps[side]
+        cap = builder.part(devices[cap_name])
+        cap_width = cap.box[2] - cap.box[0]
         x = left - 3.0 - cap_width if sign < 0 else right + 3.0
-        block.place(cap_name, cap, x, pmos_bottom, terminals(devices[cap_name]))
-        rx = x - 3.0 - (res.box[2] - res.box[0]) if sign < 0 else x + cap_width + 3.0
-        block.place(res_name, res, rx, pmos_bottom, terminals(devices[res_name]))
+        block.place(cap_name, cap, x, pmos_bottom, net[cap_name])
+        zero = [name for name in resistors if net[cap_name]["minus"] in net[name].values()]
+        for res_name in zero:
+            res = builder.part(devices[res_name])
+            rx = x - 3.0 - (res.box[2] - res.box[0]) if sign < 0 else x + cap_width + 3.0
+            block.place(res_name, res, rx, pmos_bottom, net[res_name])
 
+    unplaced = set(devices) - {one.name for one in block.placed}
+    if unplaced:
+        raise ValueError(f"no place for {sorted(unplaced)}")
     tracks, spans = block.route(channel, order=order)
     for port in ports:
         xs = spans[port]
