@@ -3,14 +3,14 @@ ILLA start-up from all nodes at 0 V
 .option method=gear
 
 * supply, ramped from 0 V before the transient
-vdd vdd 0 pwl(0 {vdd} {tramp} {vdd})
+vdd vdd 0 {vdd}
 
 * The sensor stage and the common-mode reference come up with the supply, so the
 * outputs start near 0 V, where the loop has its second stable state.
-vcm vcm_src 0 pwl(0 0.7 {tramp} 0.7)
+vcm vcm_src 0 0.7
 rcm vcm_src vcm 1k
-vsp sp 0 pwl(0 0.7 {tramp} 0.7)
-vsn sn 0 pwl(0 0.7 {tramp} 0.7)
+vsp sp 0 0.7
+vsn sn 0 0.7
 rsp sp inp 200
 rsn sn inn 200
 cl1 outp 0 2p
@@ -28,9 +28,9 @@ xamp vdd 0 inp inn outp outn vcm sel0 sel6 sel12 illa_amp
 .control
 * Expected final values: the bias current of the running operating point, and vcm for
 * the output common mode. The measurement refuses a run that ends away from them.
-* The sources start flat at their final levels, so the point is solved at the corner's
-* supply. A point solved with the ramps in place falls back to their 0 V start when
-* Newton fails, as it does at slow_cold.
+* The sources are plain DC levels while the point is solved and become ramps only
+* for the transient, because source stepping fails on PWL sources at some corners and
+* the point then falls back to their 0 V start.
 op
 let ibias_op = @n.xamp.xota.xmt0.nsg13_lv_nmos[ids]
 let vcm_op = v(vcm)

@@ -8,26 +8,26 @@
 * its window, so the ratios sit slightly above 4, 2 and 1 to make up the OTA's finite gain.
 * w=4u for matching: rppd mismatch falls with area, and the 12 dB step's sigma over
 * 30 samples at typical drops from 0.032 dB at w=1u to 0.007 dB.
-XRP1 inp tp12 vss rppd w=4u l=70.035u
-XRP2 tp12 tp6 vss rppd w=4u l=49.135u
-XRP3 tp6 tp0 vss rppd w=4u l=61.435u
-XRP4 tp0 out_n vss rppd w=4u l=185.535u
+XRP1 inp tp12 vss rppd w=4u l=70.635u
+XRP2 tp12 tp6 vss rppd w=4u l=49.095u
+XRP3 tp6 tp0 vss rppd w=4u l=61.385u
+XRP4 tp0 out_n vss rppd w=4u l=185.025u
 
 * string N, input pin to out_p
-XRN1 inn tn12 vss rppd w=4u l=70.035u
-XRN2 tn12 tn6 vss rppd w=4u l=49.135u
-XRN3 tn6 tn0 vss rppd w=4u l=61.435u
-XRN4 tn0 out_p vss rppd w=4u l=185.535u
+XRN1 inn tn12 vss rppd w=4u l=70.635u
+XRN2 tn12 tn6 vss rppd w=4u l=49.095u
+XRN3 tn6 tn0 vss rppd w=4u l=61.385u
+XRN4 tn0 out_p vss rppd w=4u l=185.025u
 
 * shunts for a 15 ns time constant on every segment
-XCP1 inp tp12 cap_cmim w=46.80u l=46.80u
-XCP2 tp12 tp6 cap_cmim w=55.83u l=55.83u
-XCP3 tp6 tp0 cap_cmim w=49.95u l=49.95u
-XCP4 tp0 out_n cap_cmim w=28.76u l=28.76u
-XCN1 inn tn12 cap_cmim w=46.80u l=46.80u
-XCN2 tn12 tn6 cap_cmim w=55.83u l=55.83u
-XCN3 tn6 tn0 cap_cmim w=49.95u l=49.95u
-XCN4 tn0 out_p cap_cmim w=28.76u l=28.76u
+XCP1 inp tp12 cap_cmim w=46.60u l=46.60u
+XCP2 tp12 tp6 cap_cmim w=55.85u l=55.85u
+XCP3 tp6 tp0 cap_cmim w=49.97u l=49.97u
+XCP4 tp0 out_n cap_cmim w=28.80u l=28.80u
+XCN1 inn tn12 cap_cmim w=46.60u l=46.60u
+XCN2 tn12 tn6 cap_cmim w=55.85u l=55.85u
+XCN3 tn6 tn0 cap_cmim w=49.97u l=49.97u
+XCN4 tn0 out_p cap_cmim w=28.80u l=28.80u
 
 * tap switches, n-well on the tap so the 0.7 V tap sees no body effect
 * 20u/0.13u gives about 250 ohm at 0.7 V of gate drive
