@@ -1,7 +1,7 @@
 Design notes
 ============
 
-Each note below is a failure met while the first cut was built, with its
+Each note below is a failure met while the amplifier was built, with its
 symptom, its cause and the fix that stands in the sources. Figures come from
 ngspice runs on the schematic (``signoff sim`` or ``signoff run`` on
 ``signoff/illa.toml``), unless a note says otherwise.
@@ -150,3 +150,163 @@ Logic supply current
 The synthesised gain control (38 cells) draws about 13 uW from vdd with a
 50 MHz clock in the tone bench, above the 10 uW that the plan allowed. The total
 power row is unaffected (0.93 mW against the specification's 3.0 mW).
+
+Open-loop gain of the two-stage OTA
+-----------------------------------
+
+Symptom
+   The first-cut OTA had 54.5 dB of open-loop DC gain at typical and 49.1 dB
+   at fs_hot_low (fs, 1.08 V, 85 C, bcs passives), where the 12 dB step read
+   11.864 dB against at least 11.892 dB.
+
+Cause
+   An operating point of ``benches/openloop.sp`` split the gain into 26.5 dB
+   for the first stage and 28 dB for the second at typical. The Wave pair
+   loaded the first stage with its own output conductance (gm/gds about 25,
+   and 16 at fs_hot_low where it kept 0.20 V of Vds), far above that of the
+   PMOS loads. The second stage was held near 25 by the 24 kohm string.
+
+Fix
+   Three first stages were simulated with the same pair, tail and string
+   (``signoff sim signoff/illa.toml openloop``, schematic):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - First stage
+        - Second stage
+        - A0 typical
+        - A0 worst
+        - Result
+      * - PMOS loads on vcmfb (first cut)
+        - PMOS driver
+        - 54.5 dB
+        - 49.1 dB (fs_hot_low)
+        - pair conductance sets the gain
+      * - Folded cascode
+        - PMOS driver
+        - 70.5 dB
+        - 54.8 dB (fast_hot)
+        - cascode in triode at hot corners
+      * - Folded cascode
+        - NMOS driver, PMOS load
+        - 66.2 dB
+        - 63.2 dB (fs_hot_low)
+        - kept
+
+   With a PMOS driver the first-stage output must sit one PMOS Vsg below vdd,
+   which at fast_hot (0.38 V) is less than the folding source's and the
+   cascode's saturation voltages together (0.28 V and 0.21 V). The NMOS
+   driver puts that node one NMOS Vgs above vss, where the sinks have room.
+   The pair now sees its drains at the folding node, 0.3 to 0.58 V above the
+   tail, and the output resistance of the folded branch is set by the long
+   NMOS sinks.
+
+Common-mode loop with a folded first stage
+------------------------------------------
+
+Symptom
+   The first replica CMFB for the folded stage gave 11 to 27 degrees of
+   common-mode margin, then 36 to 52 degrees after a first repair.
+
+Cause
+   Two poles sat near the 10 MHz common-mode crossover. The sinks on vcmfb
+   were long and wide for output resistance, so vcmfb carried about 4.5 pF
+   against the 0.3 mS of its diode (10 MHz). Once the error pair became a
+   copy of the Wave pair, its gate capacitance (about 0.5 pF) against the
+   0.13 pF shunts of the averaging resistors made the average lose two thirds
+   of its gain above 3 MHz.
+
+Fix
+   The sinks were split into a fixed part on vbn (L = 8 um) and a small
+   trimmed part on vcmfb (4.4u/3u), and the averaging shunts grew to 20 um
+   squares. Rz was lengthened from 2 um to 4 um of rppd for phase lead in both
+   loops. Common-mode margin is 57.9 to 65.4 degrees over the six corners and
+   at least 57.8 degrees over the crossings (``make crossings``).
+
+Output common mode of the replica CMFB
+--------------------------------------
+
+Symptom
+   With the replica loop the output common mode sat 15 to 42 mV from vcm.
+
+Cause
+   A current error at the first-stage output moves the outputs by that
+   current over the loop's transconductance from the average to the trimmed
+   sinks, about 0.3 mS. The replica's error pair was first a plain
+   24u/0.5u device, whose Vgs differs from the Wave pair's, so the replica
+   tail ran at another Vds than the OTA's tail and carried a few percent
+   more current. The replica's sinks also sat at the diode's Vgs (0.5 V)
+   while the OTA's sat at the second stage's Vgs (0.3 V).
+
+Fix
+   The error pair is two Wave units a side like the OTA's, and the second
+   stage was narrowed to 36 um so that its Vgs (about 0.4 V) comes close to
+   the diode's. The output common mode is within 2.8 mV of vcm at every
+   corner and 3.8 mV over the crossings.
+
+A second state with the outputs at vdd
+--------------------------------------
+
+Symptom
+   With most of the sink current in the fixed part, the operating point at
+   fast_cold came out with both outputs at vdd, the taps at 1.0 V and vcmfb
+   at 0 V.
+
+Cause
+   With the taps high the tail node rose to 0.68 V and the tail mirror gave
+   10% more current, so the folded current fell to the fixed sink current.
+   With the trimmed sinks off, the loop had nothing left to pull the first
+   stage up.
+
+Fix
+   The fixed part is held to about a third of the smallest folded current, so
+   the trimmed sinks keep authority in every state.
+
+Operating point of the start-up bench
+-------------------------------------
+
+Symptom
+   At slow_cold the start-up measurement refused a correct run because the
+   expected bias current was 5e-12 A.
+
+Cause
+   The reference point was solved with the supply and inputs as PWL sources.
+   Newton failed, source stepping fails on PWL sources, and ngspice fell back
+   to the sources' 0 V start and reported that point.
+
+Fix
+   The bench solves the point with plain DC sources and turns them into ramps
+   (``alter @vdd[pwl]``) only for the transient.
+
+Gain mismatch of the strings
+----------------------------
+
+Symptom
+   Over 30 samples the 12 dB step had a sigma of 0.032 dB with 1 um rppd
+   strings, so a 3 sigma sample left the window at the worst corner.
+
+Cause
+   The rppd mismatch of the kit falls as the square root of the area, and at
+   a fixed resistance the area grows with the square of the width.
+
+Fix
+   The strings are 4 um wide (sigma 0.006 dB). The taps were centred on the
+   folded-cascode OTA with ``sizing/taps.py``, and ``make gain-mismatch`` keeps
+   the worst corner plus or minus 3 sigma inside every window
+   (doc/runs/gain_mismatch.txt).
+
+Crossing names
+--------------
+
+Symptom
+   A crossing called fs_hot_low with typical passives simulated with bcs
+   passives.
+
+Cause
+   When a configuration adds a corner whose name an included file already
+   uses, ``signoff sim`` runs the included corner.
+
+Fix
+   ``sizing/crossings.py`` refuses such names, so that crossing is
+   fs_hot_low_typ.
