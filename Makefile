@@ -54,13 +54,13 @@ gain-mismatch:
 	$(PYTHON) sizing/gain_mismatch.py
 
 # drawn core
-LAYOUT_SOURCES = layout/illa_ota.py layout/parts.py layout/route.py layout/wave.py layout/pcells.py layout/netlist.py layout/rules.py sizing/wave.py
+LAYOUT_SOURCES = layout/place.py layout/parts.py layout/route.py layout/wave.py layout/pcells.py layout/netlist.py layout/rules.py sizing/wave.py
 
 .PHONY: layout layout-png
 
 layout: deps build/gds/illa_ota.gds
 
-build/gds/illa_ota.gds: circuit/illa_ota.spice $(LAYOUT_SOURCES)
+build/gds/illa_ota.gds: circuit/illa_ota.spice layout/illa_ota.py $(LAYOUT_SOURCES)
 	$(PYTHON) layout/illa_ota.py --out $@
 
 layout-png: layout

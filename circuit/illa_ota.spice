@@ -67,16 +67,4 @@ XRZ1 zp out_p vss rppd w=2u l=4u
 XCC2 o1p zn cap_cmim w=32.6u l=32.6u
 XRZ2 zn out_n vss rppd w=2u l=4u
 
-* wire loads
-XCW1 in_p vss cparasitic c=15f
-XCW2 in_n vss cparasitic c=15f
-XCW3 o1n vss cparasitic c=10f
-XCW4 o1p vss cparasitic c=10f
-XCW5 tail vss cparasitic c=10f
-XCW6 out_p vss cparasitic c=30f
-XCW7 out_n vss cparasitic c=30f
-XCW8 f1n vss cparasitic c=10f
-XCW9 f1p vss cparasitic c=10f
-XCW10 vcmfb vss cparasitic c=10f
-XCW11 vbc vss cparasitic c=10f
 .ends illa_ota

@@ -60,6 +60,18 @@ def shapes(cell, layer):
 
 # MOS devices from the kit's PCell
 
+MIN_BAR = 3.0
+
+
+def widened(box, least=MIN_BAR):
+    """A pin bar stretched about its centre to at least the given length, so that several stubs fit over it."""
+    x0, y0, x1, y1 = box
+    if x1 - x0 >= least:
+        return box
+    middle = (x0 + x1) / 2
+    return (snap(middle - least / 2), y0, snap(middle + least / 2), y1)
+
+
 def mos(name, kind, w, l, ng):
     """Kit MOS of ng fingers with a gate bar below and source and drain bars above, all pins on Metal2."""
     cell = pcells.pcell(kind, name, w=f"{w:g}u", l=f"{l:g}u", ng=str(ng))
@@ -82,9 +94,11 @@ def mos(name, kind, w, l, ng):
     for k in range(count):
         x = snap(left + k * (r.CONT + r.CONT_SPACE))
         rect(cell, (x, middle, x + r.CONT, middle + r.CONT), r.CONT_LAYER)
-    gate_m1 = (snap(left - r.M1_END), middle - 0.05, snap(left + span + r.M1_END), middle + r.CONT + 0.05)
+    # A single contact's pad is too small for M1.d, so it is stretched along the bar
+    reach = max(span / 2 + r.M1_END, 0.3)
+    gate_m1 = (snap(left + span / 2 - reach), middle - 0.05, snap(left + span / 2 + reach), middle + r.CONT + 0.05)
     rect(cell, gate_m1, r.M1)
-    gate_m2 = (gate_m1[0], bar[0], gate_m1[2], bar[1])
+    gate_m2 = widened((gate_m1[0], bar[0], gate_m1[2], bar[1]))
     rect(cell, gate_m2, r.M2)
     vias(cell, (gate_m1[0] + 0.06, gate_m1[1], gate_m1[2] - 0.06, gate_m1[3]), r.VIA1)
 
@@ -101,8 +115,8 @@ def mos(name, kind, w, l, ng):
         rect(cell, (pad[0], pad[1] - 0.0, pad[2], band[1]), r.M1)
         via = (snap(centre - r.VIA / 2), snap((band[0] + band[1]) / 2 - r.VIA / 2))
         rect(cell, (via[0], via[1], snap(via[0] + r.VIA), snap(via[1] + r.VIA)), r.VIA1)
-    source = (snap(left_x), source_bar[0], snap(right_x), source_bar[1])
-    drain = (snap(left_x), drain_bar[0], snap(right_x), drain_bar[1])
+    source = widened((snap(left_x), source_bar[0], snap(right_x), source_bar[1]))
+    drain = widened((snap(left_x), drain_bar[0], snap(right_x), drain_bar[1]))
     rect(cell, source, r.M2)
     rect(cell, drain, r.M2)
     part = Part(name, cell, bbox(cell), kind=kind)
@@ -159,7 +173,7 @@ def rppd(name, w, l, b=0):
     heads = sorted((p.bounding_box() for p in shapes(cell, r.M1)), key=lambda box: box[0][1])
     pins = []
     for net, ((hx0, hy0), (hx1, hy1)) in zip(("a", "b"), (heads[0], heads[-1])):
-        box = (snap(hx0), snap((hy0 + hy1) / 2 - 0.2), snap(hx1), snap((hy0 + hy1) / 2 + 0.2))
+        box = widened((snap(hx0), snap((hy0 + hy1) / 2 - 0.2), snap(hx1), snap((hy0 + hy1) / 2 + 0.2)))
         rect(cell, box, r.M2)
         vias(cell, (hx0 + 0.05, hy0, hx1 - 0.05, hy1), r.VIA1)
         pins.append(Pin(net, "M2", box))

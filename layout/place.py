@@ -1,0 +1,201 @@
+# Placement of a block's devices by role
+
+import gdstk
+
+from layout import netlist, parts
+from layout import rules as r
+from layout.wave import snap
+from sizing import wave as sizing
+
+UM = 1e-6
+PAIR_UNIT = sizing.size(3.5 * UM, 4.55 * UM)
+TAIL_UNIT = sizing.size(3.0 * UM, 3.9 * UM)
+GAP = 1.0
+ROW_GAP = 2.0
+TIE_RISE = 2.0
+DUMMY = {"d": "vss", "g": "vss", "s": "vss", "b": "vss"}
+
+
+class Builder:
+    """Parts for the devices of one subcircuit, one cell per distinct size."""
+
+    def __init__(self, prefix):
+        self.prefix = prefix
+        self.cache = {}
+
+    def part(self, device):
+        p = device.params
+        model = device.model
+        if model in ("sg13_lv_nmos", "sg13_lv_pmos"):
+            w, l, ng = netlist.value(p["w"]), netlist.value(p["l"]), int(p.get("ng", 1))
+            for unit, size in (("wave_pair_unit", PAIR_UNIT), ("wave_tail_unit", TAIL_UNIT)):
+                if is_unit(device, size):
+                    return self.cached(unit, lambda: parts.wave_part(unit, size[0] / UM, size[1] / UM))
+            kind = "nmos" if model.endswith("nmos") else "pmos"
+            name = f"{self.prefix}_{kind}_w{w:g}_l{l:g}_ng{ng}".replace(".", "p")
+            return self.cached(name, lambda: parts.mos(name, kind, w, l, ng))
+        if model == "rppd":
+            w, l, b = netlist.value(p["w"]), netlist.value(p["l"]), int(p.get("b", 0))
+            name = f"{self.prefix}_rppd_w{w:g}_l{l:g}_b{b}".replace(".", "p")
+            return self.cached(name, lambda: parts.rppd(name, w, l, b))
+        if model == "cap_cmim":
+            w, l = netlist.value(p["w"]), netlist.value(p["l"])
+            name = f"{self.prefix}_cmim_w{w:g}_l{l:g}".replace(".", "p")
+            return self.cached(name, lambda: parts.cmim(name, w, l))
+        raise ValueError(f"{device.name}: no part for {model}")
+
+    def cached(self, name, make):
+        if name not in self.cache:
+            self.cache[name] = make()
+        return self.cache[name]
+
+
+def is_unit(device, size):
+    if device.model != "sg13_lv_nmos":
+        return False
+    w, l = netlist.value(device.params["w"]), netlist.value(device.params["l"])
+    return abs(w / (size[0] / UM) - 1) < 0.01 and abs(l / (size[1] / UM) - 1) < 0.01
+
+
+def terminals(device):
+    """Part pin names to nets."""
+    if device.model in ("sg13_lv_nmos", "sg13_lv_pmos"):
+        d, g, s, b = device.nodes
+        return {"d": d, "g": g, "s": s, "b": b}
+    if device.model == "rppd":
+        return {"a": device.nodes[0], "b": device.nodes[1]}
+    return {"plus": device.nodes[0], "minus": device.nodes[1]}
+
+
+def width(part):
+    return part.box[2] - part.box[0]
+
+
+def height(part):
+    return part.box[3] - part.box[1]
+
+
+class Floor:
+    """A block, its devices and the places taken so far."""
+
+    def __init__(self, block, builder, devices):
+        self.block = block
+        self.builder = builder
+        self.devices = devices
+
+    def part(self, name):
+        return self.builder.part(self.devices[name])
+
+    def put(self, name, x, y, mirror=False):
+        device = self.devices[name]
+        self.block.place(name, self.part(name), snap(x), snap(y), terminals(device), mirror=mirror)
+
+    def row(self, names, y, gap=GAP, mirror_right=True):
+        """Place the named devices left to right, centred on x = 0, the right half mirrored. Returns the top."""
+        made = [self.part(name) for name in names]
+        total = sum(width(part) for part in made) + gap * (len(made) - 1)
+        x = -total / 2
+        top = y
+        for name, part in zip(names, made):
+            centre = x + width(part) / 2
+            mirror = mirror_right and part.kind not in ("wave", "cmim") and centre > 0.01
+            self.put(name, x, y, mirror)
+            top = max(top, y + height(part))
+            x += width(part) + gap
+        return top
+
+    def wave_row(self, names, y):
+        """Wave units side by side sharing their tie rings, centred on x = 0. Returns the top."""
+        part = self.part(names[0])
+        pitch = width(part) - r.TIE_WIDTH
+        x = -(pitch * len(names) + r.TIE_WIDTH) / 2
+        for name in names:
+            if self.part(name) is not part:
+                raise ValueError(f"{name} is not the row's unit")
+            self.put(name, x, y)
+            x += pitch
+        return y + height(part)
+
+    def wave_array(self, pattern, groups, y):
+        """Wave units in rows of the pattern, letters naming the device groups, D a dummy. Returns the top."""
+        queues = {letter: list(names) for letter, names in groups.items()}
+        part = self.part(next(iter(queues.values()))[0])
+        pitch = width(part) - r.TIE_WIDTH
+        for line in reversed(pattern):
+            x = -(pitch * len(line) + r.TIE_WIDTH) / 2
+            for letter in line:
+                if letter == "D":
+                    self.block.place(f"dummy_{len(self.block.placed)}", part, snap(x), snap(y), dict(DUMMY))
+                else:
+                    name = queues[letter].pop(0)
+                    if self.part(name) is not part:
+                        raise ValueError(f"{name} is not the array's unit")
+                    self.put(name, x, y)
+                x += pitch
+            y += height(part) - r.TIE_WIDTH
+        return y + r.TIE_WIDTH
+
+    def flanks(self, left, right, inner, y, tie="vss"):
+        """NMOS devices outward from +-inner, the left list to the left and the right list mirrored to the right,
+        over a substrate tie strip a side. Returns the outer edge and the top."""
+        edge, top = inner, y
+        for names, sign in ((left, -1), (right, 1)):
+            if not names:
+                continue
+            x = inner + GAP
+            for name in names:
+                part = self.part(name)
+                near = x if sign > 0 else -x - width(part)
+                self.put(name, near, y + TIE_RISE, mirror=sign > 0)
+                top = max(top, y + TIE_RISE + height(part))
+                x += width(part) + GAP
+            low, high = sorted((sign * (inner + GAP), sign * (x - GAP)))
+            tie_strip(self.block, f"tie_{names[0]}", low, high, y, "p", tie)
+            edge = max(edge, x)
+        return edge, top
+
+    def well_row(self, names, y, net="vdd"):
+        """PMOS devices as a mirrored row in one n-well with a tie strip above. Returns the row's box."""
+        top = self.row(names, y + 1.0)
+        placed = [one for one in self.block.placed if one.name in names]
+        left = min(one.box[0] for one in placed) - 0.6
+        right = max(one.box[2] for one in placed) + 0.6
+        tie_top = tie_strip(self.block, f"ntap_{names[0]}", left + 0.4, right - 0.4, top + 0.6, "n", net)
+        self.block.cell.add(gdstk.rectangle((snap(left), snap(y + 0.8)), (snap(right), snap(tie_top + 0.4)), **r.NWELL))
+        return left, y, right, tie_top + 0.4
+
+
+def tie_strip(block, name, left, right, y, kind, net):
+    length = snap(right - left)
+    part = (parts.ptap_strip if kind == "p" else parts.ntap_strip)(name, length)
+    block.place(name, part, snap(left), snap(y), {"b": net})
+    return y + height(part)
+
+
+def centroid(count):
+    """Rows of A and B units in common centroid (AB over BA, ABBA over BAAB), a dummy at each end."""
+    if count % 2:
+        raise ValueError("the pair needs an even count of units a side")
+    first = "AB" if count == 2 else "".join("ABBA"[k % 4] for k in range(count))
+    second = first.translate(str.maketrans("AB", "BA"))
+    return ["D" + first + "D", "D" + second + "D"]
+
+
+def check_placed(block, devices):
+    unplaced = set(devices) - {one.name for one in block.placed}
+    if unplaced:
+        raise ValueError(f"no place for {sorted(unplaced)}")
+
+
+def finish(block, ports, channel, order, out):
+    """Route every net in the channel, label the ports on their tracks and write the GDS."""
+    tracks, spans = block.route(channel, order=order)
+    for port in ports:
+        if port not in spans:
+            raise ValueError(f"port {port} reaches no pin")
+        xs = spans[port]
+        block.label(port, (min(xs) + max(xs)) / 2, tracks[port])
+    block.write(out)
+    x0, y0, x1, y1 = block.extent()
+    print(f"{block.name}: {len(block.placed)} parts, {len(tracks)} nets, {x1 - x0:.1f} um by {y1 - y0:.1f} um, wrote {out}")
+    return tracks
