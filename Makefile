@@ -58,10 +58,13 @@ LAYOUT_SOURCES = layout/place.py layout/parts.py layout/route.py layout/wave.py 
 
 .PHONY: layout layout-png
 
-layout: deps build/gds/illa_ota.gds
+layout: deps build/gds/illa_ota.gds build/gds/illa_cmfb.gds
 
 build/gds/illa_ota.gds: circuit/illa_ota.spice layout/illa_ota.py $(LAYOUT_SOURCES)
 	$(PYTHON) layout/illa_ota.py --out $@
 
+build/gds/illa_cmfb.gds: circuit/illa_cmfb.spice layout/illa_cmfb.py $(LAYOUT_SOURCES)
+	$(PYTHON) layout/illa_cmfb.py --out $@
+
 layout-png: layout
-	$(PYTHON) layout/png.py build/gds/illa_ota.gds doc/plots/illa_ota_layout.png
+	$(PYTHON) layout/png.py build/gds/illa_ota.gds build/gds/illa_cmfb.gds doc/plots/illa_core_layout.png

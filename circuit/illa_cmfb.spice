@@ -5,8 +5,8 @@
 * output average, 150k a side
 * The shunts are three times the error pair's gate capacitance, so the average keeps its
 * gain well above the common-mode crossover.
-XRA out_p avg vss rppd w=0.5u l=288u
-XRB out_n avg vss rppd w=0.5u l=288u
+XRA out_p avg vss rppd w=0.5u l=35.36385135u b=7
+XRB out_n avg vss rppd w=0.5u l=35.36385135u b=7
 XCA out_p avg cap_cmim w=20u l=20u
 XCB out_n avg cap_cmim w=20u l=20u
 
@@ -55,9 +55,4 @@ XM8 x avg vss vss sg13_lv_nmos w=0.15u l=4u
 XM9 vdd x out_p vss sg13_lv_nmos w=2u l=0.5u
 XM10 vdd x out_n vss sg13_lv_nmos w=2u l=0.5u
 
-* wire loads
-XCW1 avg vss cparasitic c=10f
-XCW2 vcmfb vss cparasitic c=10f
-XCW3 fa vss cparasitic c=10f
-XCW4 fb vss cparasitic c=10f
 .ends illa_cmfb

@@ -84,8 +84,8 @@ def mos(name, kind, w, l, ng):
     # gate bar below the active
     bar = (-0.85, -0.45)
     x0, x1 = fingers[0][0][0], fingers[-1][1][0]
-    for (fx0, _), (fx1, _) in fingers:
-        rect(cell, (fx0, bar[1] - 0.01, fx1, -0.17), r.POLY)
+    for (fx0, fy0), (fx1, _) in fingers:
+        rect(cell, (fx0, bar[1] - 0.01, fx1, fy0 + 0.01), r.POLY)
     rect(cell, (x0, bar[0], x1, bar[1]), r.POLY)
     count = max(int((x1 - x0 - 2 * r.CONT_IN_POLY + r.CONT_SPACE) / (r.CONT + r.CONT_SPACE)), 1)
     span = count * r.CONT + (count - 1) * r.CONT_SPACE
@@ -166,7 +166,8 @@ def wave_part(name, w, l):
 # Resistors and capacitors
 
 def rppd(name, w, l, b=0):
-    parameters = {"w": f"{w:g}u", "l": f"{l:g}u"}
+    # The PCell draws off the grid unless each stripe is a whole number of grid steps
+    parameters = {"w": f"{w:g}u", "l": f"{snap(l):.3f}u"}
     if b:
         parameters["b"] = str(b)
     cell = pcells.pcell("rppd", name, **parameters)

@@ -116,6 +116,17 @@ class Floor:
             x += pitch
         return y + height(part)
 
+    def wave_halves(self, left, right, y, gap):
+        """Two rows of Wave units that leave a gap about x = 0. Returns the top."""
+        part = self.part((left + right)[0])
+        pitch = width(part) - r.TIE_WIDTH
+        for names, start in ((left, -gap / 2 - pitch * len(left) - r.TIE_WIDTH), (right, gap / 2)):
+            for index, name in enumerate(names):
+                if self.part(name) is not part:
+                    raise ValueError(f"{name} is not the row's unit")
+                self.put(name, start + index * pitch, y)
+        return y + height(part)
+
     def wave_array(self, pattern, groups, y):
         """Wave units in rows of the pattern, letters naming the device groups, D a dummy. Returns the top."""
         queues = {letter: list(names) for letter, names in groups.items()}

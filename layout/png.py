@@ -1,29 +1,53 @@
-# Picture of a drawn block
+# Picture of drawn blocks
 
 import argparse
 import os
+import tempfile
 from pathlib import Path
 
+import klayout.db as db
 import klayout.lay as lay
 
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 LAYER_PROPERTIES = PDK_ROOT / "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"
+SPACING = 20.0
 
 
-def picture(gds, out, width=1200, height=900):
-    view = lay.LayoutView()
-    view.load_layout(str(gds), True)
-    view.load_layer_props(str(LAYER_PROPERTIES))
-    view.max_hier()
-    view.zoom_fit()
+def side_by_side(gds_files, path):
+    """One layout holding each file's top cell, left to right, bottoms aligned."""
+    combined = db.Layout()
+    combined.dbu = 0.001
+    top = combined.create_cell("blocks")
+    x = 0.0
+    for gds in gds_files:
+        source = db.Layout()
+        source.read(str(gds))
+        source_top = source.top_cell()
+        copy = combined.create_cell(source_top.name)
+        copy.copy_tree(source_top)
+        box = copy.dbbox()
+        top.insert(db.DCellInstArray(copy.cell_index(), db.DTrans(x - box.left, -box.bottom)))
+        x += box.width() + SPACING
+    combined.write(str(path))
+
+
+def picture(gds_files, out, width=1600, height=900):
     out.parent.mkdir(parents=True, exist_ok=True)
-    view.save_image(str(out), width, height)
-    print(f"wrote {out} from {gds}")
+    with tempfile.TemporaryDirectory() as folder:
+        combined = Path(folder) / "blocks.gds"
+        side_by_side(gds_files, combined)
+        view = lay.LayoutView()
+        view.load_layout(str(combined), True)
+        view.load_layer_props(str(LAYER_PROPERTIES))
+        view.max_hier()
+        view.zoom_fit()
+        view.save_image(str(out), width, height)
+    print(f"wrote {out} from {', '.join(str(gds) for gds in gds_files)}")
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="PNG of a GDS top cell")
-    parser.add_argument("gds", type=Path)
+    parser = argparse.ArgumentParser(description="PNG of GDS top cells side by side")
+    parser.add_argument("gds", type=Path, nargs="+")
     parser.add_argument("out", type=Path)
     arguments = parser.parse_args(argv)
     picture(arguments.gds, arguments.out)

@@ -9,7 +9,7 @@ import pytest
 from layout import gatf
 
 ROOT = Path(__file__).resolve().parents[1]
-BLOCKS = {"illa_ota": ROOT / "layout/illa_ota.py"}
+BLOCKS = {"illa_ota": ROOT / "layout/illa_ota.py", "illa_cmfb": ROOT / "layout/illa_cmfb.py"}
 
 
 @pytest.mark.parametrize("name", list(BLOCKS))
