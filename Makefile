@@ -54,14 +54,17 @@ gain-mismatch:
 	$(PYTHON) sizing/gain_mismatch.py
 
 # drawn core
-LAYOUT_SOURCES = layout/illa_ota.py layout/parts.py layout/route.py layout/wave.py layout/pcells.py layout/netlist.py layout/rules.py sizing/wave.py
+LAYOUT_SOURCES = layout/place.py layout/parts.py layout/route.py layout/wave.py layout/pcells.py layout/netlist.py layout/rules.py sizing/wave.py
 
 .PHONY: layout layout-png
 
-layout: deps build/gds/illa_ota.gds
+layout: deps build/gds/illa_ota.gds build/gds/illa_cmfb.gds
 
-build/gds/illa_ota.gds: circuit/illa_ota.spice $(LAYOUT_SOURCES)
+build/gds/illa_ota.gds: circuit/illa_ota.spice layout/illa_ota.py $(LAYOUT_SOURCES)
 	$(PYTHON) layout/illa_ota.py --out $@
 
+build/gds/illa_cmfb.gds: circuit/illa_cmfb.spice layout/illa_cmfb.py $(LAYOUT_SOURCES)
+	$(PYTHON) layout/illa_cmfb.py --out $@
+
 layout-png: layout
-	$(PYTHON) layout/png.py build/gds/illa_ota.gds doc/plots/illa_ota_layout.png
+	$(PYTHON) layout/png.py build/gds/illa_ota.gds build/gds/illa_cmfb.gds doc/plots/illa_core_layout.png
