@@ -35,8 +35,8 @@ logic-check: rtl/illa_gainctl.sv tests/logic/tb_illa_gainctl.sv
 test: deps all logic-check
 	$(PYTHON) -m pytest tests
 
-signoff: deps all
-	signoff run signoff/illa.toml
+signoff: deps all layout
+	signoff run signoff/illa_core.toml; core=$$?; signoff run signoff/illa.toml; amp=$$?; test $$core -eq 0 -a $$amp -eq 0
 
 clean:
 	rm -rf build
