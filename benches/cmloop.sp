@@ -16,6 +16,10 @@ let t = (ac1.tv*ti-1)/(ac1.tv+ti+2)
 let tdb = db(t)
 let tph = 180/pi*cph(t)
 meas ac fc when tdb=0 fall=1
+* report the low-frequency loop gain too, since the loop is stable only while the CMFB
+* path beats the tail's positive common-mode feedback (its phase is then near -180)
+meas ac cm_lf_db find tdb at=10k
+meas ac cm_lf_phase find tph at=10k
 meas ac phc find tph at=fc
 let pm = 180+phc
 echo "cm_pm_deg = $&pm"

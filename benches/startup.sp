@@ -32,7 +32,7 @@ xamp vdd 0 inp inn outp outn vcm sel0 sel6 sel12 illa_amp
 * for the transient, because source stepping fails on PWL sources at some corners and
 * the point then falls back to their 0 V start.
 op
-let ibias_op = @n.xamp.xota.xmt0.nsg13_lv_nmos[ids]
+let ibias_op = @n.xamp.xbias.xmo1.nsg13_lv_pmos[ids]
 let vcm_op = v(vcm)
 wrdata startup_expected.txt ibias_op vcm_op
 
@@ -42,12 +42,14 @@ alter @vcm[pwl] = [ 0 0 $&tramp 0.7 ]
 alter @vsp[pwl] = [ 0 0 $&tramp 0.7 ]
 alter @vsn[pwl] = [ 0 0 $&tramp 0.7 ]
 
-* sense the OTA bias current and the output common mode
-save vdd vcm outp outn @n.xamp.xota.xmt0.nsg13_lv_nmos[ids]
+* sense the bias current into the OTA tail diode and the output common mode
+* The probe sits on one of the bias block's two output units, because the drawn OTA's
+* extracted devices carry other names.
+save vdd vcm outp outn @n.xamp.xbias.xmo1.nsg13_lv_pmos[ids]
 let tstop = $&tramp + 30e-6
 let tmax = ($&tramp + 30e-6)/3000
 tran $&tmax $&tstop 0 $&tmax uic
-let ibias = @n.xamp.xota.xmt0.nsg13_lv_nmos[ids]
+let ibias = @n.xamp.xbias.xmo1.nsg13_lv_pmos[ids]
 let vocm = (v(outp)+v(outn))/2
 wrdata startup.txt v(vdd) ibias vocm
 
