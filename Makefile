@@ -42,7 +42,7 @@ clean:
 	rm -rf build
 
 # Runs recorded outside CI
-.PHONY: crossings gain-mismatch
+.PHONY: crossings gain-mismatch outcm-mismatch
 JOBS ?= 4
 
 # Run each block's shortest benches at the crossings of the ranges
@@ -68,3 +68,14 @@ build/gds/illa_cmfb.gds: circuit/illa_cmfb.spice layout/illa_cmfb.py $(LAYOUT_SO
 
 layout-png: layout
 	$(PYTHON) layout/png.py build/gds/illa_ota.gds build/gds/illa_cmfb.gds doc/plots/illa_core_layout.png
+
+# Run 30 mismatch samples of the output common mode
+outcm-mismatch: layout
+	{ echo "Output common mode over mismatch, written by make outcm-mismatch."; \
+	  echo "Figures are from the extracted OTA and CMFB with the other blocks as schematics."; \
+	  for corner in typical fs_hot_low; do \
+	    echo; echo "signoff sim signoff/illa.toml outcm --corner $$corner --samples 30"; \
+	    out=$$(signoff sim signoff/illa.toml outcm --corner $$corner --samples 30); \
+	    echo "$$out" | grep -v '^Not a sign-off'; \
+	    echo "$$out" | grep -q 'output_cm_mv=' || { echo "outcm-mismatch: no figure at $$corner" >&2; exit 1; }; \
+	  done; } > doc/runs/output_cm_mismatch.txt

@@ -116,3 +116,133 @@ A second reading of the plan and the specification raised one more case.
        of its expected bias current and within 4% of vcm (0.713 V at
        slow_cold, 0.726 V at fast_hot). The refusal has its own tests in
        ``tests/test_measure.py``.
+
+Review of the first cut
+-----------------------
+
+The first cut was reviewed on the schematic at six crossings, with a
+30-sample gain run at typical. Figures in the last column come from the
+``signoff run`` whose table is given in README.md, on the extracted OTA and
+CMFB, unless the entry names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 28 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - FC1
+     - The 12 dB step read 11.864 dB at fs_hot_low (fs, 1.08 V, 85 C, bcs
+       passives) against at least 11.892 dB. The OTA had 54.5 dB of
+       open-loop gain at typical and 49.1 dB at fs_hot_low, because the Wave
+       pair's own output conductance loaded the first stage.
+     - blocks gain12 at a crossing
+     - Folded-cascode first stage with long NMOS sinks and an NMOS second
+       stage (three candidates compared in doc/design_notes.rst). Taps
+       centred on the measured systematic error with ``sizing/taps.py``.
+     - The project row ota_gain (at least 62 dB) at six corners, the gain rows
+       at six corners, and ``make crossings`` (62.3 dB at the weakest
+       crossing, doc/runs/crossings.txt, schematic).
+   * - FC2
+     - Output common mode 81 mV from vcm at fs_hot_low, because the error
+       pair ran with 51 mV of Vds under the PMOS diode and the loop had no
+       gain against a current error.
+     - blocks startup and the fixed summing node
+     - The error amplifier is a replica of one side of the folded first stage,
+       so its pair drains sit at the folding node, 0.3 V or more above its
+       tail. Its diode sets only the small trimmed sink current.
+     - The project row output_cm (at most 10 mV) at six corners, and the
+       crossings (3.8 mV at most, schematic).
+   * - FC3
+     - Common-mode margin 46.6 degrees at fs_hot_low.
+     - blocks cm_pm at a crossing
+     - Trimmed sinks small, so vcmfb sits above 50 MHz, and averaging shunts
+       three times the error pair's gate capacitance.
+     - cm_pm at six corners, core_cm_pm on the extracted core alone, and the
+       crossings (57.8 degrees at least, schematic).
+   * - FC4
+     - Gain sigma 0.032 dB at 12 dB over 30 samples, so a 3 sigma sample left
+       the window at the worst corner.
+     - erodes the gain rows
+     - Strings of 4 um rppd (sigma 0.006 dB).
+     - ``make gain-mismatch`` (doc/runs/gain_mismatch.txt, schematic).
+   * - FC5
+     - The kit's extra rule Gat.f flags every bent gate on Activ, which every
+       Wave unit is.
+     - blocks a clean DRC
+     - The Gat.f items of illa_ota (15) and illa_cmfb (14) stand in
+       signoff/pending with a 'tool:' reason. Every other rule is clean.
+     - ``tests/test_layout_blocks.py`` holds every Gat.f marker to a Wave gate.
+       The drawn unit extracts within 0.1% of the equation
+       (``tests/test_layout_wave.py``).
+   * - FC6
+     - The schematic entered each Wave unit with ng=3 while the layout has
+       one finger of the full width, which the kit's cards give more current.
+     - skews every extracted figure
+     - Every Wave unit is entered with ng=1 and the equation's W and L, which
+       the extracted units match.
+     - LVS of illa_ota and illa_cmfb in ``signoff run signoff/illa_core.toml``.
+
+Review of the folded-cascode core
+---------------------------------
+
+The redesigned OTA and CMFB were read against the specification and the
+plan, and worked through 38 conditions of process, passives, supply and
+temperature with ngspice on the schematic, outside CI. No binding row
+failed. The cases below cut into margin or break a rule of the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 28 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - R3.1
+     - The output common mode moves with mismatch, because the replica loop
+       still turns a current error into an output error through about
+       0.18 mS. Over 40 samples the spread was 5.4 mV sigma at typical and
+       17.6 mV at worst at ss with bcs passives, 85 C and 1.08 V. The summing
+       node then moves by up to 5.3 mV between steps, and THD on that sample is
+       -67.9 dBc.
+     - erodes margin
+     - None yet. A slow auxiliary integrator on a small trim sink would put
+       gain ahead of the loads without changing cm_pm. The output_cm row is
+       held without mismatch, as the specification's corners are.
+     - ``make outcm-mismatch`` (doc/runs/output_cm_mismatch.txt, schematic).
+   * - R3.2
+     - Input noise 19.0 nV/rtHz at typical against 20. The folding sources
+       (gm/ID 7.6, gm3/gm1 = 0.70) give 8.8 nV/rtHz referred to the input,
+       more than the Wave pair.
+     - erodes margin
+     - None yet. Larger folding sources at the same W/L, with a matched
+       reference diode, would give about 18.6 nV/rtHz.
+     - noise12.
+   * - R3.3
+     - The output loads at the 0.9 V peak at 1.08 V and 85 C have a Vdsat of
+       0.17 to 0.18 V against the plan's 0.12 V, so their output conductance
+       rises fourfold at the peak.
+     - rule of the plan only
+     - None. Widening the loads to 1000 um would cost the second pole, and
+       THD stays at -70 dBc or better at every hot low-supply corner.
+     - thd12 at six corners.
+   * - R3.4
+     - The common-mode loop is stable only while the CMFB path beats the
+       tail's positive common-mode feedback through the string, about nine to
+       one. Its low-frequency loop gain is about 19 to 21 dB at -180 degrees.
+     - safeguard
+     - The cmloop bench prints the loop gain and phase at 10 kHz
+       (cm_lf_db, cm_lf_phase) beside the margin.
+     - cmloop at six corners.
+
+Checked and found sound: headroom of every device at rest and at the output
+peaks over the 38 conditions, the folded current against the fixed sinks in
+every DC state (one equilibrium, no latch at either rail), start-up with
+both ramps and with 12 dB selected, both loops crossing 0 dB once, the vcmfb
+pole at 3.6 times the common-mode crossover or more, THD at every hot
+low-supply corner, and power (1.28 mW at typical).

@@ -66,6 +66,7 @@ class Run:
     log: simlog.SimLog | None = None
     failures: list = field(default_factory=list)
     seconds: float = 0.0
+    printed: str = ""
 
     @property
     def label(self):
@@ -148,6 +149,7 @@ def run_one(run, rows):
     start = time.monotonic()
     result = subprocess.run(run.command, cwd=ROOT, capture_output=True, text=True)
     run.seconds = time.monotonic() - start
+    run.printed = result.stdout
     judge(run, result.stdout, result.returncode, rows)
     if run.failures and result.stderr.strip():
         run.failures.append("stderr: " + result.stderr.strip().splitlines()[-1])
@@ -201,6 +203,12 @@ def main(argv=None):
 
     # Write the record
     failed = [run for run in runs if run.failures]
+    try:
+        origin = simlog.netlist_origin("\n".join(run.printed for run in runs if not run.failures),
+                                       simlog.config_cells(args.config, ROOT))
+    except (simlog.SimLogError, OSError) as error:
+        print(f"crossings: error: {error}", file=sys.stderr)
+        return 1
     missed = sum(line.count("MISSED") for line in record_lines(runs, rows_of))
     minutes = (time.monotonic() - start) / 60
     header = [
@@ -209,7 +217,7 @@ def main(argv=None):
         f"Made by make crossings (python3 sizing/crossings.py --jobs {args.jobs}) on revision {revision()},",
         f"one run for each line: signoff sim {CROSSINGS_CONFIG} BENCH --corner CROSSING [--at tramp=T].",
         f"{CROSSINGS_CONFIG} includes {args.config} and adds the crossings below as corners.",
-        "Every figure is from the schematic netlists with estimated wire loads, not from a layout.",
+        origin,
         "A missed row is recorded as MISSED, and a run that crashed or printed no figure as RUN FAILED.",
         "",
         "Crossings (passives are res, cap and hbt together):",

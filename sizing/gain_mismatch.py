@@ -124,6 +124,7 @@ def main(argv=None):
         if len(spread) != 1:
             raise MismatchError("signoff sim printed no mismatch spread")
         samples = read_samples(ROOT / args.out / "samples", worst, args.samples)
+        origin = simlog.netlist_origin(printed, simlog.config_cells(args.config, ROOT))
     except (MismatchError, simlog.SimLogError, OSError) as error:
         print(f"gain-mismatch: error: {error}", file=sys.stderr)
         return 1
@@ -134,7 +135,7 @@ def main(argv=None):
         "Gain mismatch of the ILLA amplifier",
         "",
         f"Made by make gain-mismatch (python3 sizing/gain_mismatch.py) on revision {revision()}.",
-        "Every figure is from the schematic netlists with estimated wire loads, not from a layout.",
+        origin,
         "",
         f"Step gains at the corners of {args.config}, from signoff sim {args.config} gain --corner "
         f"{','.join(names)}:",

@@ -170,3 +170,31 @@ def rows_by_figure(rows, bench):
         if owner == bench:
             found.setdefault(figure, []).append(row["name"])
     return found
+
+
+def netlist_origin(text, cells):
+    """Sentence naming which cells a signoff sim run took from schematics and which from layouts."""
+    found = re.findall(r"^Not a sign-off\. Schematic of (.+?); runs in ", text, re.M)
+    if not found:
+        raise SimLogError("signoff sim printed no netlist line")
+    if len(set(found)) != 1:
+        raise SimLogError("runs used different netlists: " + " / ".join(sorted(set(found))))
+    schematic = [name.strip() for name in found[0].split(",")]
+    drawn = [name for name in cells if name not in schematic]
+    unknown = [name for name in schematic if name not in cells]
+    if unknown and not any(name.startswith("sg13g2_") for name in unknown):
+        raise SimLogError(f"netlist line names cells outside the configuration: {', '.join(unknown)}")
+    listed = [name for name in schematic if name in cells]
+    if not drawn:
+        return f"Every figure is from the schematic netlists ({', '.join(listed)}), not from a layout."
+    return (f"{', '.join(drawn)} are simulated from their extracted layouts, "
+            f"and {', '.join(listed)} from their schematics.")
+
+
+def config_cells(path, root="."):
+    """The cells that a configuration lists in [library]."""
+    with open(Path(root) / path, "rb") as handle:
+        cells = tomllib.load(handle).get("library", {}).get("cells")
+    if not cells:
+        raise SimLogError(f"{path} lists no cells")
+    return list(cells)

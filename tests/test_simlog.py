@@ -123,3 +123,43 @@ def test_missing_config_fails(tmp_path):
     (tmp_path / "top.toml").write_text('include = "nokit.toml"\n')
     with pytest.raises(simlog.SimLogError, match="nokit.toml"):
         simlog.load_config("top.toml", tmp_path)
+
+
+# Netlist origin of a run
+
+CELLS = ["illa_bias", "illa_ota", "illa_cmfb", "illa_network"]
+
+
+def test_origin_names_drawn_and_schematic_cells():
+    text = "gain typical: gain0_db=0.01\nNot a sign-off. Schematic of illa_bias, illa_network; runs in build/x/spec\n"
+    sentence = simlog.netlist_origin(text, CELLS)
+    print(sentence)
+    assert sentence.startswith("illa_ota, illa_cmfb are simulated from their extracted layouts")
+    assert sentence.endswith("illa_bias, illa_network from their schematics.")
+
+
+def test_origin_all_schematic():
+    text = "Not a sign-off. Schematic of illa_bias, illa_ota, illa_cmfb, illa_network; runs in build/x\n"
+    assert "not from a layout" in simlog.netlist_origin(text, CELLS)
+
+
+def test_origin_refuses_missing_or_mixed_lines():
+    with pytest.raises(simlog.SimLogError):
+        simlog.netlist_origin("gain typical: gain0_db=0.01\n", CELLS)
+    mixed = ("Not a sign-off. Schematic of illa_bias; runs in a\n"
+             "Not a sign-off. Schematic of illa_bias, illa_ota; runs in b\n")
+    with pytest.raises(simlog.SimLogError):
+        simlog.netlist_origin(mixed, CELLS)
+
+
+def test_origin_refuses_unknown_cell():
+    with pytest.raises(simlog.SimLogError):
+        simlog.netlist_origin("Not a sign-off. Schematic of nokit_cell; runs in a\n", CELLS)
+
+
+def test_config_cells_reads_library(tmp_path):
+    (tmp_path / "a.toml").write_text('[library]\ncells = ["illa_ota", "illa_cmfb"]\n')
+    assert simlog.config_cells("a.toml", tmp_path) == ["illa_ota", "illa_cmfb"]
+    (tmp_path / "b.toml").write_text('kind = "models"\n')
+    with pytest.raises(simlog.SimLogError):
+        simlog.config_cells("b.toml", tmp_path)

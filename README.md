@@ -12,14 +12,15 @@ The gain is set by two tapped rppd strings. The string of each side runs from it
                         tap switches (PMOS, no signal current)                   |
                               |                                                  |
                               v   +---------------- illa_ota ----------+         |
-                           in_p --| Wave NMOS pair -> PMOS loads -> CS |-- outn -+--> ADC N (2 pF)
-                           in_n --| Wave tail mirror   Miller Cc, Rz   |-- outp -+--> ADC P (2 pF)
-                              ^   +--------^-------------^-------------+         |
+                           in_p --| Wave NMOS pair -> folded cascode   |-- outn -+--> ADC N (2 pF)
+                           in_n --| Wave tail mirror  -> NMOS CS stage |-- outp -+--> ADC P (2 pF)
+                              ^   | Miller Cc, Rz                      |         |
+                              |   +--------^-------------^-------------+         |
                               |            | vcmfb       | ibias (tail diode)    |
   sensor N --/\/\--+ inn      |   +-- illa_cmfb -----+   |   +-- illa_bias ---+  |
             200R   +----------+   | R average, then  |<--+   | beta multiplier|  |
-                   string N       | replica of the   |       | with start-up  |  |
-                                  | OTA input stage  |       +----------------+  |
+                   string N       | replica of one   |       | with start-up  |  |
+                                  | folded side      |       +----------------+  |
                                   | against vcm      |                           |
                                   +------------------+                           |
   gain[1:0], clk, rst_n --> illa_gainctl (SystemVerilog, kit cells) --> sel[2:0] to the tap switches
@@ -28,9 +29,9 @@ The gain is set by two tapped rppd strings. The string of each side runs from it
 | Block | File | Ports | Contents |
 |---|---|---|---|
 | illa_bias | circuit/illa_bias.spice | vdd vss ibias_ota vbp | Beta multiplier (constant gm, rppd), start-up branch, PMOS current output into the OTA's tail diode |
-| illa_ota | circuit/illa_ota.spice | vdd vss in_p in_n out_p out_n ibias vbp vcmfb | Two-stage Miller OTA, Wave NMOS pair, Wave tail mirror, four PMOS first-stage loads on vcmfb, PMOS common-source second stage, NMOS sinks, cap_cmim Cc with rppd Rz |
-| illa_cmfb | circuit/illa_cmfb.spice | vdd vss out_p out_n vcm ibias vcmfb | Output average through two rppd resistors with cap_cmim shunts, replica of the OTA input stage as error amplifier, diode output vcmfb, common-mode start-up clamp |
-| illa_network | circuit/illa_network.spice | vdd vss inp inn out_p out_n in_p in_n sel0 sel6 sel12 | Two compensated tapped rppd strings, six PMOS tap switches with their wells on the taps, their drivers |
+| illa_ota | circuit/illa_ota.spice | vdd vss in_p in_n out_p out_n ibias vbp vcmfb vbc vbn | Two-stage Miller OTA: Wave NMOS pair and Wave tail mirror into a folded cascode (PMOS folding sources and cascodes, NMOS sinks partly on vcmfb), NMOS common-source second stage with PMOS loads, cap_cmim Cc with rppd Rz, cascode and sink bias |
+| illa_cmfb | circuit/illa_cmfb.spice | vdd vss out_p out_n vcm ibias vbp vbc vbn vcmfb | Output average through two rppd resistors with cap_cmim shunts, replica of one side of the OTA's folded first stage as error amplifier, diode output vcmfb, common-mode start-up clamp |
+| illa_network | circuit/illa_network.spice | vdd vss inp inn out_p out_n in_p in_n sel0 sel6 sel12 | Two compensated tapped rppd strings (4 um wide for matching), six PMOS tap switches with their wells on the taps, their drivers |
 | illa_amp | circuit/illa_amp.spice | vdd vss inp inn outp outn vcm sel0 sel6 sel12 | The four analog blocks connected |
 | illa_gainctl | rtl/illa_gainctl.sv | clk rst_n gain[1:0] sel[2:0] | Synchroniser, two-cycle stability filter, make-before-break tap change, reset to 0 dB |
 | illa_pga | circuit/illa_pga.spice | vdd vss inp inn outp outn vcm clk rst_n gain1 gain0 | illa_amp with the gain control synthesised to sg13g2 standard cells |
@@ -44,26 +45,30 @@ The gain is set by two tapped rppd strings. The string of each side runs from it
 | clk | up to 50 MHz | |
 | rst_n | asynchronous assert | selects 0 dB |
 
-The common-mode loop differs from the first plan in two ways. Its error amplifier is a replica of the OTA's input stage, with six Wave tail units on the OTA's own tail-diode gate, so both tails carry the same Vds-dependent ratio error and the loop no longer has to absorb it. Every first-stage load of the OTA hangs on vcmfb, and the bias block has no separate CMFB current output. doc/design_notes.rst gives the failures that led there.
+The OTA differs from the first plan in its first stage. The Wave pair drives a folded cascode, because the pair's own output conductance held a simple loaded stage near 25 dB of gain, and the open-loop gain must stay above 62 dB at every corner to hold the 12 dB step. The second stage is an NMOS common-source driver, so the folded node sits one NMOS Vgs above vss, where the sinks have room. The common-mode loop is a replica of one side of that folded stage. Its Wave tail units share the OTA's tail-diode gate, its Wave pair compares the output average with vcm, and its diode sets the small trimmed part of the OTA's sinks on vcmfb. Both tails then carry the same ratio error, and the loop corrects only what the replica leaves. doc/design_notes.rst gives the failures that led there, and doc/design_review.rst the findings and the run that covers each.
+
+The OTA and the CMFB are drawn by layout/illa_ota.py and layout/illa_cmfb.py with gdstk (`make layout`). The input pairs are common-centroid arrays of Wave units with dummies, the tail units sit around their diode, and the rest is mirror-symmetric about the same axis. Each Wave unit is an S of two half-octagon gate bands whose apothems are placed by sizing/wave.py, and it extracts within 0.1% of the Wave equation's W and L.
+
+![Drawn OTA (left) and CMFB (right)](doc/plots/illa_core_layout.png)
 
 ## Results
 
-The table is the spec/table.md of the `signoff run signoff/illa.toml` that `make signoff` makes on this revision, on the schematic netlists at the five corners (typical, slow_cold, slow_hot, fast_hot, fast_cold) with estimated wire loads and no layout. The same run is made by CI.
+The table is the spec/table.md of the `signoff run signoff/illa.toml` that `make signoff` makes on this revision, at six corners: typical, slow_cold, slow_hot, fast_hot, fast_cold and fs_hot_low (fs, 1.08 V, 85 C, bcs passives). illa_ota and illa_cmfb are simulated from their extracted layouts, and illa_bias, illa_network and the gain control from their schematics, which is why signoff labels each status "on the schematic". The same run is made by CI.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Gain of the 0 dB step at 100 kHz | at least -0.15, at most 0.15 | -0.068254 | dB | fast_cold | -0.068254 | -0.028998 | met on the schematic |
-| Gain of the 6 dB step at 100 kHz | at least 5.871, at most 6.15 | 5.9381 | dB | fast_hot | 5.9381 | 5.9834 | met on the schematic |
-| Gain of the 12 dB step at 100 kHz | at least 11.892, at most 12.15 | 11.913 | dB | fast_hot | 11.913 | 11.982 | met on the schematic |
-| -3 dB bandwidth of the 12 dB step | at least 10 | 15.361 | MHz | slow_hot | 15.361 | 28.384 | met on the schematic |
-| Supply to differential output rejection at 1 MHz, 12 dB step, worst mismatch sample | at least 40 | 61.597 | dB | slow_hot sample 9 | 61.597 | 79.407 | met on the schematic |
-| THD at 0.8 Vppd output and 1 MHz, 12 dB step | at most -50 | -63.498 | dBc | slow_hot | -88.183 | -63.498 | met on the schematic |
-| Input-referred noise at 1 MHz, 12 dB step, source resistance included | at most 20 | 18.031 | nV/rtHz | typical | 18.031 | 18.031 | met on the schematic |
-| Differential loop phase margin at the 0 dB step | at least 55 | 66.362 | deg | fast_cold | 66.362 | 70.82 | met on the schematic |
-| Common-mode loop phase margin | at least 50 | 59.731 | deg | fast_hot | 59.731 | 64.222 | met on the schematic |
-| Supply power | at most 3 | 0.93256 | mW | typical | 0.93256 | 0.93256 | met on the schematic |
-| Worst step gain error of a 1 MHz tone, whole circuit with its logic | at most 0.15 | 0.09229 | dB | typical | 0.09229 | 0.09229 | met on the schematic |
-| Worst step gain error of a 1 MHz tone, whole circuit with its logic, every corner | at most 0.25 | 0.1312 | dB | fast_hot | 0.072998 | 0.1312 | met on the schematic |
+| Gain of the 0 dB step at 100 kHz | at least -0.15, at most 0.15 | 0.017494 | dB | slow_hot | -0.017194 | 0.017494 | met on the schematic |
+| Gain of the 6 dB step at 100 kHz | at least 5.871, at most 6.15 | 6.0345 | dB | slow_hot | 5.9867 | 6.0345 | met on the schematic |
+| Gain of the 12 dB step at 100 kHz | at least 11.892, at most 12.15 | 12.059 | dB | slow_hot | 11.984 | 12.059 | met on the schematic |
+| -3 dB bandwidth of the 12 dB step | at least 10 | 15.789 | MHz | slow_hot | 15.789 | 29.546 | met on the schematic |
+| Supply to differential output rejection at 1 MHz, 12 dB step, worst mismatch sample | at least 40 | 63.264 | dB | slow_hot sample 5 | 63.264 | 88.295 | met on the schematic |
+| THD at 0.8 Vppd output and 1 MHz, 12 dB step | at most -50 | -69.765 | dBc | slow_hot | -93.847 | -69.765 | met on the schematic |
+| Input-referred noise at 1 MHz, 12 dB step, source resistance included | at most 20 | 19.003 | nV/rtHz | typical | 19.003 | 19.003 | met on the schematic |
+| Differential loop phase margin at the 0 dB step | at least 55 | 62.258 | deg | fs_hot_low | 62.258 | 66.663 | met on the schematic |
+| Common-mode loop phase margin | at least 50 | 57.21 | deg | fs_hot_low | 57.21 | 64.64 | met on the schematic |
+| Supply power | at most 3 | 1.2926 | mW | typical | 1.2926 | 1.2926 | met on the schematic |
+| Worst step gain error of a 1 MHz tone, whole circuit with its logic | at most 0.15 | 0.012844 | dB | typical | 0.012844 | 0.012844 | met on the schematic |
+| Worst step gain error of a 1 MHz tone, whole circuit with its logic, every corner | at most 0.25 | 0.05862 | dB | fs_hot_low | 0.012844 | 0.05862 | met on the schematic |
 | Time from the supply reaching its corner value until the bias current and the output common mode last enter 10% of their final values, or 0 if that was earlier | at most 10 | 0 | us | typical tramp=1e-06 | 0 | 0 | met on the schematic |
 | Largest difference between the Verilog-A model's step gain and the transistors' at 100 kHz | at most 0.1 |  | dB |  |  |  | not measured |
 | Failures of the self-checking logic testbench against its reference model | at most 0 |  |  |  |  |  | not measured |
@@ -71,32 +76,47 @@ The table is the spec/table.md of the `signoff run signoff/illa.toml` that `make
 | Worst setup or hold slack of the routed logic at the slow corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | Worst setup or hold slack of the routed logic at the fast corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | Routing and design-rule violations of the routed logic | at most 0 |  |  |  |  |  | not measured |
-| Input-referred offset sigma at the 12 dB step, no trim | at most 2 | 1.1134 | mV | typical, sigma of 30 samples | 1.1134 | 1.1134 | met on the schematic (stretch) |
-| Output spur from a 50 mV, 50 MHz square wave with 200 ps edges on the supply, against a 0.8 Vppd output | at most -60 | -72.699 | dBc | typical sample 1 | -87.352 | -72.699 | met on the schematic (stretch) |
+| Input-referred offset sigma at the 12 dB step, no trim | at most 2 | 0.99893 | mV | typical, sigma of 30 samples | 0.99893 | 0.99893 | met on the schematic (stretch) |
+| Output spur from a 50 mV, 50 MHz square wave with 200 ps edges on the supply, against a 0.8 Vppd output | at most -60 | -78.011 | dBc | typical sample 3 | -81.392 | -78.011 | met on the schematic (stretch) |
+| Largest distance of the output common mode from vcm over the three steps | at most 10 | 2.7873 | mV | fs_hot_low | 0.18343 | 2.7873 | met on the schematic |
+| Open-loop DC gain of the OTA under the feedback string and 2 pF | at least 62 | 63.191 | dB | fs_hot_low | 63.191 | 68.745 | met on the schematic |
 
-Every figure is from the schematic. The specification holds its binding rows on the extracted OTA, and no layout is drawn yet, so none of these figures is a sign-off figure. The rows marked "not measured" have no bench yet. They stand in signoff/pending, with every other part of the specification that is not built (layout, extraction, Verilog-A model, logic testbench, reset test, OpenROAD flow, planted faults, datasheet, the crossing runs and the open-loop HD3 run).
+The drawn core alone (`signoff run signoff/illa_core.toml`) matches its schematics in LVS, is clean in DRC except the Gat.f items of its Wave gates (pending, see below), and gives a common-mode margin of 57.9 to 65.7 degrees on its extracted netlist. Its area is 26,780 um^2 for the OTA and 14,481 um^2 for the CMFB.
+
+The rows marked "not measured" have no bench yet. They stand in signoff/pending, with every other part of the specification that is not built (Verilog-A model, logic testbench, reset test, OpenROAD flow, two planted faults, datasheet and the open-loop HD3 run). The kit's extra DRC rule Gat.f flags every bent gate on Activ, which every Wave unit is, so those items stay open with a 'tool:' reason, and tests/test_layout_blocks.py checks that every Gat.f marker lies on a Wave gate.
+
+Two planted faults, each a patch under tests/faults/ that signoff applies to a copy of the project, are caught in CI:
+
+| Fault | Slip | Caught by |
+|---|---|---|
+| cmfb_inputs_swapped | the CMFB error pair's inputs exchanged in the schematic, so the common-mode loop turns positive | output_cm in signoff/illa.toml |
+| wave_apothems_on_radii | every Wave unit drawn with its octagon apothems on the channel radii, about 6% wide | LVS in signoff/illa_core.toml |
+
+Runs outside CI are recorded in doc/runs/: the crossings of the specification's ranges (`make crossings`), the gain mismatch at the worst corner (`make gain-mismatch`) and the output common mode over mismatch (`make outcm-mismatch`).
 
 ## Set-up
 
 You need the tools of this machine on PATH (ngspice 45, Yosys with read_slang, Icarus Verilog, Python 3.11 with pip), the IHP SG13G2 PDK under `$PDK_ROOT` (default /opt/pdk), and `signoff`, the project's sign-off command (`signoff help`). Two commands do all the set-up and checking, each installing the Python packages of requirements.txt first:
 
 ```
-make signoff    # synthesise the logic, build the gm/ID tables, then signoff run signoff/illa.toml
+make signoff    # synthesise the logic, build the gm/ID tables, draw the core, then signoff run on
+                # signoff/illa_core.toml and signoff/illa.toml
 make test       # the same build, the RTL self-check in Icarus, then pytest
 ```
 
 The last line that `signoff run` prints is its verdict. Only SIGNOFF PASS is a sign-off. SIGNOFF OPEN means that every failure stands in signoff/pending, and SIGNOFF FAIL or SIGNOFF ERROR means that something is broken. `.ci/run` runs both commands and prints signoff/pending.
 
-To run one bench at one corner while you work, use `signoff sim signoff/illa.toml BENCH --corner typical`. A whole `signoff run` takes about 3 minutes on 8 cores.
+To run one bench at one corner while you work, use `signoff sim signoff/illa.toml BENCH --corner typical`. `make signoff` takes about 6 minutes on 8 cores, most of it in signoff/illa.toml and its planted faults.
 
 ## Files
 
 | Path | Contents |
 |---|---|
 | circuit/ | the analog blocks and levels, hand-written SPICE |
+| layout/ | the gdstk scripts of the drawn OTA and CMFB, the Wave unit, placement and routing, the Gat.f check and the layout picture |
 | rtl/ | the gain control, its Yosys script and the netlister that turns the mapped cells into a SPICE subcircuit |
-| sizing/ | gm/ID tables from ngspice sweeps (gmid.py) and Wave geometry (wave.py) |
+| sizing/ | gm/ID tables from ngspice sweeps (gmid.py), Wave geometry (wave.py), tap centring (taps.py) and the recorded runs (crossings.py, gain_mismatch.py) |
 | benches/ | one ngspice deck a specification row, shared includes, and measure.py for the transient figures |
-| signoff/ | illa.toml, the locked copy illa.limits.toml, and pending |
-| tests/ | pytest tests, the RTL self-check, and test inputs in tests/cases/ |
-| doc/ | design_review.rst, design_notes.rst, and plots/gmid.png (written by sizing/gmid.py) |
+| signoff/ | illa.toml and illa_core.toml, the locked copies illa.limits.toml and illa_core.limits.toml, and pending |
+| tests/ | pytest tests, the RTL self-check, test inputs in tests/cases/, and the planted faults in tests/faults/ |
+| doc/ | design_review.rst, design_notes.rst, runs/ (recorded runs), plots/gmid.png (sizing/gmid.py) and plots/illa_core_layout.png (layout/png.py) |

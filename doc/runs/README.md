@@ -1,11 +1,12 @@
 # Recorded runs
 
-The files here are the records of runs that are too long or too broad for CI. Each is written by a make target, names the revision it ran on, and is committed with its generator. Every figure in them comes from the schematic netlists with estimated wire loads. None comes from a layout.
+The files here are the records of runs that are too long or too broad for CI. Each is written by a make target and is committed with its generator. crossings.txt and gain_mismatch.txt come from signoff/illa.toml and so simulate the drawn OTA and CMFB from their extracted layouts when build/gds holds them (`make layout`), and the other blocks from their schematics. Each file says which it used.
 
 | File | Target | Generator | Run time on 8 cores |
 |---|---|---|---|
 | crossings.txt | `make crossings` | sizing/crossings.py | 47 s (98 runs, 4 at a time) |
-| gain_mismatch.txt | `make gain-mismatch` | sizing/gain_mismatch.py | 6 s |
+| gain_mismatch.txt | `make gain-mismatch` | sizing/gain_mismatch.py | 35 s |
+| output_cm_mismatch.txt | `make outcm-mismatch` | the Makefile target | 22 s |
 
 ## Crossings
 
@@ -45,4 +46,8 @@ python3 sizing/taps.py --log build/gain_mismatch/corners.txt --write
 make gain-mismatch
 ```
 
-The second `make gain-mismatch` records the centred strings. One pass was enough on the OTA of revision f192fd7, where the centring moved the middle of each spread to within 0.001 dB of its window's middle.
+The second `make gain-mismatch` records the centred strings. One pass was enough on the folded-cascode OTA.
+
+## Output common mode over mismatch
+
+`make outcm-mismatch` runs the outcm bench over 30 fixed-seed mismatch samples at typical and at fs_hot_low. The output_cm row is held without mismatch, as every corner row is. The record shows how far mismatch between the CMFB's replica and the OTA moves the output common mode (finding R3.1 in doc/design_review.rst).
