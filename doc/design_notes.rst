@@ -221,8 +221,9 @@ Fix
    The sinks were split into a fixed part on vbn (L = 8 um) and a small
    trimmed part on vcmfb (4.4u/3u), and the averaging shunts grew to 20 um
    squares. Rz was lengthened from 2 um to 4 um of rppd for phase lead in both
-   loops. Common-mode margin is 57.9 to 65.4 degrees over the six corners and
-   at least 57.8 degrees over the crossings (``make crossings``).
+   loops. Common-mode margin is 57.2 to 64.6 degrees over the six corners and
+   at least 57.1 degrees over the crossings (``make crossings``), both on
+   the extracted OTA and CMFB.
 
 Output common mode of the replica CMFB
 --------------------------------------
@@ -243,7 +244,7 @@ Fix
    The error pair is two Wave units a side like the OTA's, and the second
    stage was narrowed to 36 um so that its Vgs (about 0.4 V) comes close to
    the diode's. The output common mode is within 2.8 mV of vcm at every
-   corner and 3.8 mV over the crossings.
+   corner and 3.8 mV over the crossings (extracted OTA and CMFB).
 
 A second state with the outputs at vdd
 --------------------------------------
@@ -310,3 +311,36 @@ Cause
 Fix
    ``sizing/crossings.py`` refuses such names, so that crossing is
    fs_hot_low_typ.
+
+Start-up probe on the drawn OTA
+-------------------------------
+
+Symptom
+   Once the OTA was simulated from its layout, every start-up run failed with
+   "no such device" on its bias-current probe.
+
+Cause
+   The probe read the OTA's tail diode by its schematic instance name, and the
+   extracted netlist renames its devices.
+
+Fix
+   The probe reads one of the bias block's two output units, which feed that
+   diode. The bias block stays a schematic.
+
+Layout traps
+------------
+
+Symptom
+   The first drawings failed DRC with M1.d and V1.c1 on a single-contact gate
+   pad, and off-grid PolyRes, SalBlock and EXTBlock on the bent averaging
+   resistors.
+
+Cause
+   A single-contact pad is under 0.09 um^2 of Metal1. A stripe length of
+   35.3639 um, from the 288 um resistor split in eight, is not on the 5 nm
+   grid.
+
+Fix
+   Gate pads are at least 0.6 um long, and the stripe passed to the PCell is
+   rounded to the grid, which extracts 0.003% long. The schematic carries the
+   bent resistor with the PCell's l per stripe and b = 7.

@@ -145,7 +145,8 @@ CMFB, unless the entry names another run.
        centred on the measured systematic error with ``sizing/taps.py``.
      - The project row ota_gain (at least 62 dB) at six corners, the gain rows
        at six corners, and ``make crossings`` (62.3 dB at the weakest
-       crossing, doc/runs/crossings.txt, schematic).
+       crossing, ss with bcs passives at 85 C and 1.08 V,
+       doc/runs/crossings.txt, extracted OTA and CMFB).
    * - FC2
      - Output common mode 81 mV from vcm at fs_hot_low, because the error
        pair ran with 51 mV of Vds under the PMOS diode and the loop had no
@@ -155,20 +156,22 @@ CMFB, unless the entry names another run.
        so its pair drains sit at the folding node, 0.3 V or more above its
        tail. Its diode sets only the small trimmed sink current.
      - The project row output_cm (at most 10 mV) at six corners, and the
-       crossings (3.8 mV at most, schematic).
+       crossings (3.8 mV at most, extracted OTA and CMFB).
    * - FC3
      - Common-mode margin 46.6 degrees at fs_hot_low.
      - blocks cm_pm at a crossing
      - Trimmed sinks small, so vcmfb sits above 50 MHz, and averaging shunts
        three times the error pair's gate capacitance.
      - cm_pm at six corners, core_cm_pm on the extracted core alone, and the
-       crossings (57.8 degrees at least, schematic).
+       crossings (57.1 degrees at least, extracted OTA and CMFB).
    * - FC4
      - Gain sigma 0.032 dB at 12 dB over 30 samples, so a 3 sigma sample left
        the window at the worst corner.
      - erodes the gain rows
      - Strings of 4 um rppd (sigma 0.006 dB).
-     - ``make gain-mismatch`` (doc/runs/gain_mismatch.txt, schematic).
+     - ``make gain-mismatch`` (doc/runs/gain_mismatch.txt, extracted OTA and
+       CMFB): at slow_cold, the worst corner, the 12 dB step spans 12.039 to
+       12.074 dB at plus or minus 3 sigma.
    * - FC5
      - The kit's extra rule Gat.f flags every bent gate on Activ, which every
        Wave unit is.
