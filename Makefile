@@ -42,7 +42,7 @@ clean:
 	rm -rf build
 
 # Runs recorded outside CI
-.PHONY: crossings gain-mismatch outcm-mismatch
+.PHONY: crossings gain-mismatch outcm-mismatch open-loop-hd3
 JOBS ?= 4
 
 # Run each block's shortest benches at the crossings of the ranges
@@ -79,3 +79,17 @@ outcm-mismatch: layout
 	    echo "$$out" | grep -v '^Not a sign-off'; \
 	    echo "$$out" | grep -q 'output_cm_mv=' || { echo "outcm-mismatch: no figure at $$corner" >&2; exit 1; }; \
 	  done; } > doc/runs/output_cm_mismatch.txt
+
+# Record the OTA's open-loop distortion under the 12 dB loading
+open-loop-hd3: layout
+	mkdir -p build
+	printf 'include = "signoff/illa.toml"\n\n[[bench]]\nname = "hd3"\ndeck = "benches/openloop_hd3.sp"\npost = "python3 benches/measure.py thd hd3.txt --f0 1e6 --periods 5"\n' > build/hd3.toml
+	signoff validate build/hd3.toml
+	{ echo "Open-loop distortion of the OTA at 0.8 Vppd output and 1 MHz under the 12 dB loading,"; \
+	  echo "written by make open-loop-hd3 from benches/openloop_hd3.sp. signoff names the cells it took"; \
+	  echo "from schematics, and every other cell of signoff/illa.toml comes from its extracted layout."; \
+	  for corner in typical slow_cold slow_hot fast_hot fast_cold fs_hot_low; do \
+	    out=$$(signoff sim build/hd3.toml hd3 --corner $$corner); \
+	    echo "$$out" | grep -e '^hd3 ' -e '^Not a sign-off'; \
+	    echo "$$out" | grep -q 'hd3_db=' || { echo "open-loop-hd3: no figure at $$corner" >&2; exit 1; }; \
+	  done; } > doc/runs/open_loop_hd3.txt

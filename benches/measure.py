@@ -148,6 +148,19 @@ def measure_thd(time, values, frequency, periods=5, harmonics=9):
     return 10 * math.log10(power / fundamental**2)
 
 
+def measure_harmonic(time, values, frequency, order, periods=5):
+    """Level of one harmonic against the fundamental, in dBc."""
+    (samples,) = sample_periods(time, [values], time[-1], periods, frequency, order)
+    bins = spectrum(samples)
+    fundamental = abs(bins[periods])
+    if fundamental <= DEAD_LEVEL:
+        raise MeasureError(f"no signal at {frequency:.6g} Hz")
+    level = abs(bins[order * periods])
+    if level == 0:
+        raise MeasureError(f"harmonic {order} is exactly zero")
+    return 20 * math.log10(level / fundamental)
+
+
 def measure_tone(time, source, output, frequency, windows):
     gains = []
     errors = []
@@ -258,7 +271,8 @@ def measure_spur(time, values, frequency, reference, periods=200):
 
 def run_thd(args):
     time, (values,) = read_record(args.file, vectors=1)
-    return [("thd_db", measure_thd(time, values, args.f0, args.periods, args.harmonics))]
+    return [("thd_db", measure_thd(time, values, args.f0, args.periods, args.harmonics)),
+            ("hd3_db", measure_harmonic(time, values, args.f0, 3, args.periods))]
 
 
 def run_tone(args):

@@ -24,8 +24,10 @@ layout is drawn yet).
      - blocks thd12
      - Open-loop HD3 of the OTA under the 12 dB load budgeted at -40 dBc
        or better at slow_cold and slow_hot.
-     - thd12 at every corner (worst -63.5 dBc at slow_hot). The open-loop
-       HD3 run at slow_hot is not yet recorded (pending ``open_loop_hd3``).
+     - thd12 at every corner. ``make open-loop-hd3`` records the open-loop HD3
+       of the OTA under the 12 dB loading: -43.5 dBc at slow_cold and
+       -44.8 dBc at slow_hot (doc/runs/open_loop_hd3.txt, extracted OTA and
+       CMFB).
    * - DR2
      - Stage-2 headroom at slow_hot. The constant-gm current rises with
        temperature while PMOS beta falls, so a stage-2 PMOS sized at
@@ -33,8 +35,8 @@ layout is drawn yet).
      - blocks thd12 at slow_hot
      - Stage-2 saturation margin set at slow_hot (L = 0.4 um, gm/ID 16 at
        typical); p2 rechecked for the wider device.
-     - thd12 at slow_hot. The crossing run outside CI is not yet recorded
-       (pending ``crossings``).
+     - thd12 at slow_hot. ``make crossings`` holds the OTA's rows at the ss,
+       bcs, 85 C, 1.08 V crossing (doc/runs/crossings.txt).
    * - DR3
      - Common-mode margin. A CM crossover near the differential one, with
        p2 and the error-amplifier pole close above it, leaves 49.8 degrees.
@@ -59,9 +61,9 @@ layout is drawn yet).
      - blocks LVS and the W/L requirement
      - Octagon apothems placed to give the equation's W and L under the
        extractor's rule (a1 = 0.934 R1, a2 = 1.234 R1).
-     - ``sizing/wave.py`` and its tests (the 5.5% case and the apothems that
-       reproduce the equation). The drawn unit's extracted W/L is not yet
-       tested (pending ``layout`` and ``extraction``).
+     - ``sizing/wave.py`` and its tests, ``tests/test_layout_wave.py`` (each
+       drawn unit extracts within 0.5% of the equation, 0.1% found), and LVS of
+       illa_ota and illa_cmfb.
    * - DR6
      - With the 1 ms ramp, the bias settles before the supply reaches its
        corner value, and a plain settling time comes out negative.
@@ -84,7 +86,8 @@ layout is drawn yet).
      - leaves rows untested on the extracted OTA
      - Once drawn, the OTA and CMFB get layout keys in
        ``signoff/illa.toml`` and every row runs on their extracted netlists.
-     - Not yet: nothing is drawn (pending ``layout`` and ``extraction``).
+     - illa_ota and illa_cmfb carry layout keys in ``signoff/illa.toml``, and
+       the run notes every other cell as simulated from its schematic.
 
 Second review
 -------------

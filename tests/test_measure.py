@@ -86,6 +86,25 @@ def test_thd_known_harmonics():
     assert thd == pytest.approx(expected_thd(), abs=0.1)
 
 
+def test_third_harmonic_alone():
+    time = time_axis(7.3e-6, 1e-9)
+    hd3 = measure.measure_harmonic(time, distorted_sine(time), F0, 3)
+    hd2 = measure.measure_harmonic(time, distorted_sine(time), F0, 2)
+    print(f"HD2 = {hd2:.2f} dBc, HD3 = {hd3:.2f} dBc")
+    assert hd3 == pytest.approx(-40.0, abs=0.05)
+    assert hd2 == pytest.approx(-46.02, abs=0.05)
+
+    # Swap the two harmonics, which must swap the answers
+    swapped = distorted_sine(time, second=0.01, third=0.005)
+    assert measure.measure_harmonic(time, swapped, F0, 3) == pytest.approx(-46.02, abs=0.05)
+
+
+def test_third_harmonic_refuses_silence():
+    time = time_axis(7.3e-6, 1e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.measure_harmonic(time, np.zeros_like(time), F0, 3)
+
+
 def test_thd_jittered_time_points():
     uniform = time_axis(7.3e-6, 1e-9)
     jittered = time_axis(7.3e-6, 1e-9, jitter=0.6)
@@ -331,8 +350,9 @@ def test_cli_thd_in_signoff_dir(tmp_path):
     write_record(tmp_path / "thd.txt", time, distorted_sine(time))
     result = run_cli("thd", "thd.txt", "--f0", "1e6", signoff_dir=tmp_path)
     assert result.returncode == 0, result.stderr
-    assert list(figures(result.stdout)) == ["thd_db"]
+    assert list(figures(result.stdout)) == ["thd_db", "hd3_db"]
     assert figures(result.stdout)["thd_db"] == pytest.approx(expected_thd(), abs=0.1)
+    assert figures(result.stdout)["hd3_db"] == pytest.approx(-40.0, abs=0.1)
 
 
 def test_cli_tone_lines(tmp_path):

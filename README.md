@@ -83,7 +83,7 @@ The table is the spec/table.md of the `signoff run signoff/illa.toml` that `make
 
 The drawn core alone (`signoff run signoff/illa_core.toml`) matches its schematics in LVS, is clean in DRC except the Gat.f items of its Wave gates (pending, see below), and gives a common-mode margin of 57.9 to 65.7 degrees on its extracted netlist. Its area is 26,780 um^2 for the OTA and 14,481 um^2 for the CMFB.
 
-The rows marked "not measured" have no bench yet. They stand in signoff/pending, with every other part of the specification that is not built (Verilog-A model, logic testbench, reset test, OpenROAD flow, two planted faults, datasheet and the open-loop HD3 run). The kit's extra DRC rule Gat.f flags every bent gate on Activ, which every Wave unit is, so those items stay open with a 'tool:' reason, and tests/test_layout_blocks.py checks that every Gat.f marker lies on a Wave gate.
+The rows marked "not measured" have no bench yet. They stand in signoff/pending, with every other part of the specification that is not built (Verilog-A model, logic testbench, reset test, OpenROAD flow, two planted faults and the datasheet). The kit's extra DRC rule Gat.f flags every bent gate on Activ, which every Wave unit is, so those items stay open with a 'tool:' reason, and tests/test_layout_blocks.py checks that every Gat.f marker lies on a Wave gate.
 
 Two planted faults, each a patch under tests/faults/ that signoff applies to a copy of the project, are caught in CI:
 
@@ -92,7 +92,7 @@ Two planted faults, each a patch under tests/faults/ that signoff applies to a c
 | cmfb_inputs_swapped | the CMFB error pair's inputs exchanged in the schematic, so the common-mode loop turns positive | output_cm in signoff/illa.toml |
 | wave_apothems_on_radii | every Wave unit drawn with its octagon apothems on the channel radii, about 6% wide | LVS in signoff/illa_core.toml |
 
-Runs outside CI are recorded in doc/runs/: the crossings of the specification's ranges (`make crossings`), the gain mismatch at the worst corner (`make gain-mismatch`) and the output common mode over mismatch (`make outcm-mismatch`).
+Runs outside CI are recorded in doc/runs/: the crossings of the specification's ranges (`make crossings`), the gain mismatch at the worst corner (`make gain-mismatch`), the output common mode over mismatch (`make outcm-mismatch`) and the open-loop distortion of the OTA (`make open-loop-hd3`).
 
 ## Set-up
 

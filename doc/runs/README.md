@@ -7,6 +7,7 @@ The files here are the records of runs that are too long or too broad for CI. Ea
 | crossings.txt | `make crossings` | sizing/crossings.py | 47 s (98 runs, 4 at a time) |
 | gain_mismatch.txt | `make gain-mismatch` | sizing/gain_mismatch.py | 35 s |
 | output_cm_mismatch.txt | `make outcm-mismatch` | the Makefile target | 22 s |
+| open_loop_hd3.txt | `make open-loop-hd3` | the Makefile target and benches/openloop_hd3.sp | 2.5 min |
 
 ## Crossings
 
@@ -51,3 +52,7 @@ The second `make gain-mismatch` records the centred strings. One pass was enough
 ## Output common mode over mismatch
 
 `make outcm-mismatch` runs the outcm bench over 30 fixed-seed mismatch samples at typical and at fs_hot_low. The output_cm row is held without mismatch, as every corner row is. The record shows how far mismatch between the CMFB's replica and the OTA moves the output common mode (finding R3.1 in doc/design_review.rst).
+
+## Open-loop distortion
+
+`make open-loop-hd3` drives the OTA's gates with a 1 MHz differential tone while each gate is held at its tap's DC level through a filter far slower than the run, so the loop is closed for the operating point and open for the tone. The drive is sized from the open-loop gain at 1 MHz for 0.8 Vppd at the output, with the 12 dB taps selected. The record gives THD and HD3 at every corner of signoff/illa.toml.
