@@ -1,13 +1,12 @@
 # ILLA CMFB layout
 
-import argparse
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from layout import netlist  # noqa: E402
+from layout import netlist, place  # noqa: E402
 from layout.place import (PAIR_UNIT, ROW_GAP, TAIL_UNIT, Builder, Floor, centroid, check_placed,  # noqa: E402
                           finish, height, is_unit, terminals, width)
 from layout.route import Block  # noqa: E402
@@ -94,12 +93,7 @@ def build(source, out):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="draw the ILLA CMFB")
-    parser.add_argument("--netlist", type=Path, default=ROOT / "circuit/illa_cmfb.spice")
-    parser.add_argument("--out", type=Path, default=ROOT / "build/gds/illa_cmfb.gds")
-    arguments = parser.parse_args(argv)
-    build(arguments.netlist, arguments.out)
-    return 0
+    return place.command(build, "draw the ILLA CMFB", ROOT / "circuit/illa_cmfb.spice", ROOT / "build/gds/illa_cmfb.gds", argv)
 
 
 if __name__ == "__main__":

@@ -1,13 +1,12 @@
 # ILLA OTA layout
 
-import argparse
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from layout import netlist  # noqa: E402
+from layout import netlist, place  # noqa: E402
 from layout.place import (PAIR_UNIT, ROW_GAP, TAIL_UNIT, Builder, Floor, centroid, check_placed,  # noqa: E402
                           finish, is_unit, terminals, width)
 from layout.rules import TIE_WIDTH  # noqa: E402
@@ -96,12 +95,7 @@ def build(source, out):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="draw the ILLA OTA")
-    parser.add_argument("--netlist", type=Path, default=ROOT / "circuit/illa_ota.spice")
-    parser.add_argument("--out", type=Path, default=ROOT / "build/gds/illa_ota.gds")
-    arguments = parser.parse_args(argv)
-    build(arguments.netlist, arguments.out)
-    return 0
+    return place.command(build, "draw the ILLA OTA", ROOT / "circuit/illa_ota.spice", ROOT / "build/gds/illa_ota.gds", argv)
 
 
 if __name__ == "__main__":

@@ -208,26 +208,23 @@ def cmim(name, w, l):
 
 # Ties
 
-def ptap_strip(name, length, width=0.5):
-    """Substrate tie strip with a Metal2 bar."""
+def tap_strip(name, length, width=0.5, implant=True):
+    """Tie strip with a Metal2 bar; pSD marks a substrate tie, and a well tie takes its well from the row."""
     cell = gdstk.Cell(name)
     rect(cell, (0, 0, length, width), r.ACTIV)
-    rect(cell, (-r.PSD_OVER, -r.PSD_OVER, length + r.PSD_OVER, width + r.PSD_OVER), r.PSD)
+    if implant:
+        rect(cell, (-r.PSD_OVER, -r.PSD_OVER, length + r.PSD_OVER, width + r.PSD_OVER), r.PSD)
     wave.tie_contacts(cell, (0, 0, length, width))
     rect(cell, (0.05, 0.05, length - 0.05, width - 0.05), r.M1)
     box = (0.0, snap(width / 2 - 0.2), length, snap(width / 2 + 0.2))
     rect(cell, box, r.M2)
     vias(cell, (0.3, 0.05, length - 0.3, width - 0.05), r.VIA1)
     return Part(name, cell, bbox(cell), pins=[Pin("b", "M2", box)], kind="tie")
+
+
+def ptap_strip(name, length, width=0.5):
+    return tap_strip(name, length, width, implant=True)
 
 
 def ntap_strip(name, length, width=0.5):
-    """N-well tie strip with a Metal2 bar; the well is drawn by the row."""
-    cell = gdstk.Cell(name)
-    rect(cell, (0, 0, length, width), r.ACTIV)
-    wave.tie_contacts(cell, (0, 0, length, width))
-    rect(cell, (0.05, 0.05, length - 0.05, width - 0.05), r.M1)
-    box = (0.0, snap(width / 2 - 0.2), length, snap(width / 2 + 0.2))
-    rect(cell, box, r.M2)
-    vias(cell, (0.3, 0.05, length - 0.3, width - 0.05), r.VIA1)
-    return Part(name, cell, bbox(cell), pins=[Pin("b", "M2", box)], kind="tie")
+    return tap_strip(name, length, width, implant=False)

@@ -1,5 +1,8 @@
 # Placement of a block's devices by role
 
+import argparse
+from pathlib import Path
+
 import gdstk
 
 from layout import netlist, parts
@@ -210,3 +213,13 @@ def finish(block, ports, channel, order, out):
     x0, y0, x1, y1 = block.extent()
     print(f"{block.name}: {len(block.placed)} parts, {len(tracks)} nets, {x1 - x0:.1f} um by {y1 - y0:.1f} um, wrote {out}")
     return tracks
+
+
+def command(build, description, netlist_path, out_path, argv=None):
+    """Command line of a block script: draw the netlist's block into a GDS file."""
+    parser = argparse.ArgumentParser(description=description)
+    parser.add_argument("--netlist", type=Path, default=netlist_path)
+    parser.add_argument("--out", type=Path, default=out_path)
+    arguments = parser.parse_args(argv)
+    build(arguments.netlist, arguments.out)
+    return 0
