@@ -18,9 +18,12 @@ Cause
    The SG13G2 PSP cards are not meant for one finger much wider than 10 um.
 
 Fix
-   Every device keeps its fingers at 10 um or less through ``ng``. The Wave
-   units are entered with ``ng=3``, so the model sees three fingers of about
-   8 um, and their junction areas are those of the drawn ring.
+   Every plain device keeps its fingers at 10 um or less through ``ng``. A
+   drawn Wave unit is one S-shaped gate, which extracts as a single device of
+   the full width, so the Wave units are entered with ``ng=1`` and the
+   equation's W and L. The schematic and the extracted netlist then simulate
+   the same device, and the pair and tail were sized with the single finger's
+   higher current (about 15% over three fingers of the same W at L = 1 um).
 
 Low open-loop gain of the first OTA
 -----------------------------------
@@ -344,3 +347,37 @@ Fix
    Gate pads are at least 0.6 um long, and the stripe passed to the PCell is
    rounded to the grid, which extracts 0.003% long. The schematic carries the
    bent resistor with the PCell's l per stripe and b = 7.
+
+Extracted Wave units
+--------------------
+
+Each Wave unit is an S of two half-octagon gate bands. Magic takes W as the
+mean of the source and drain edge lengths and L as the gate's width where it
+leaves Activ, so the apothems are placed by ``sizing.wave.octagon_apothems``
+and the band keeps one width along its diagonals. ``signoff extract`` on the
+drawn units (``tests/test_layout_wave.py``) gives:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Unit
+     - R1, R2 (um)
+     - Apothems (um)
+     - Extracted
+     - Equation
+     - W error
+   * - Input pair
+     - 3.5, 4.55
+     - 3.27, 4.32
+     - w = 25.15u, l = 1.05u
+     - W = 25.146u, L = 1.05u
+     - +0.02%
+   * - Tail
+     - 3.0, 3.9
+     - 2.80, 3.70
+     - w = 21.535u, l = 0.9u
+     - W = 21.554u, L = 0.9u
+     - -0.09%
+
+The test holds both within 0.5% of the equation, against the 5% that the
+specification allows.
