@@ -13,6 +13,3 @@ rsn sn inn 200
 * ADC inputs
 cl1 outp 0 2p
 cl2 outn 0 2p
-
-* output guess for the operating point, which Newton misses at slow_cold
-.nodeset v(outp)=0.7 v(outn)=0.7

@@ -20,3 +20,8 @@ iip 0 tp dc 0 ac 0
 iin 0 tn dc 0 ac 0
 vic vcmfb vcmfb_c dc 0 ac 0
 iic 0 vcmfb_c dc 0 ac 0
+
+* output guess for the operating point, which Newton misses at slow_cold
+* Decks that start a transient with uic must not include this file, since ngspice
+* would take the guess as the initial condition.
+.nodeset v(outp)=0.7 v(outn)=0.7

@@ -381,3 +381,23 @@ drawn units (``tests/test_layout_wave.py``) gives:
 
 The test holds both within 0.5% of the equation, against the 5% that the
 specification allows.
+
+Operating-point guess taken as an initial condition
+---------------------------------------------------
+
+Symptom
+   The operating points of the gain, loop, cmloop, openloop and outcm benches
+   at slow_cold converged only through ngspice's transient fallback. A
+   ``.nodeset`` of the outputs at 0.7 V in the shared bench surroundings fixed
+   them, and then the tone bench stopped at slow_cold with "timestep too
+   small" at the gain change to 12 dB.
+
+Cause
+   The tone bench starts its transient with ``uic``, so ngspice took the guess
+   as the initial condition of both outputs while the supply was still at
+   0 V.
+
+Fix
+   The guess sits only in the static select and open-loop includes
+   (``benches/illa_sel.spi``, ``benches/illa_open.spi``), which no ``uic``
+   deck uses. The tone and start-up benches power up from 0 V as before.
