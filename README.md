@@ -62,7 +62,7 @@ The table is the spec/table.md of the `signoff run signoff/illa.toml` that `make
 | Gain of the 12 dB step at 100 kHz | at least 11.892, at most 12.15 | 12.059 | dB | slow_hot | 11.984 | 12.059 | met on the schematic |
 | -3 dB bandwidth of the 12 dB step | at least 10 | 15.789 | MHz | slow_hot | 15.789 | 29.546 | met on the schematic |
 | Supply to differential output rejection at 1 MHz, 12 dB step, worst mismatch sample | at least 40 | 63.264 | dB | slow_hot sample 5 | 63.264 | 88.295 | met on the schematic |
-| THD at 0.8 Vppd output and 1 MHz, 12 dB step | at most -50 | -69.765 | dBc | slow_hot | -93.847 | -69.765 | met on the schematic |
+| THD at 0.8 Vppd output and 1 MHz, 12 dB step | at most -50 | -69.765 | dBc | slow_hot | -93.848 | -69.765 | met on the schematic |
 | Input-referred noise at 1 MHz, 12 dB step, source resistance included | at most 20 | 19.003 | nV/rtHz | typical | 19.003 | 19.003 | met on the schematic |
 | Differential loop phase margin at the 0 dB step | at least 55 | 62.258 | deg | fs_hot_low | 62.258 | 66.663 | met on the schematic |
 | Common-mode loop phase margin | at least 50 | 57.21 | deg | fs_hot_low | 57.21 | 64.64 | met on the schematic |
@@ -78,8 +78,18 @@ The table is the spec/table.md of the `signoff run signoff/illa.toml` that `make
 | Routing and design-rule violations of the routed logic | at most 0 |  |  |  |  |  | not measured |
 | Input-referred offset sigma at the 12 dB step, no trim | at most 2 | 0.99893 | mV | typical, sigma of 30 samples | 0.99893 | 0.99893 | met on the schematic (stretch) |
 | Output spur from a 50 mV, 50 MHz square wave with 200 ps edges on the supply, against a 0.8 Vppd output | at most -60 | -78.011 | dBc | typical sample 3 | -81.392 | -78.011 | met on the schematic (stretch) |
-| Largest distance of the output common mode from vcm over the three steps | at most 10 | 2.7873 | mV | fs_hot_low | 0.18343 | 2.7873 | met on the schematic |
+| Largest distance of the output common mode from vcm over the three steps | at most 10 | 2.7873 | mV | fs_hot_low | 0.18293 | 2.7873 | met on the schematic |
 | Open-loop DC gain of the OTA under the feedback string and 2 pF | at least 62 | 63.191 | dB | fs_hot_low | 63.191 | 68.745 | met on the schematic |
+
+The core rows at each corner, from the values.csv of the same run:
+
+| Row | typical | slow_cold | slow_hot | fast_hot | fast_cold | fs_hot_low |
+|---|---|---|---|---|---|---|
+| Open-loop gain (dB) | 66.18 | 66.16 | 63.59 | 65.47 | 68.75 | 63.19 |
+| 12 dB step (dB) | 12.03 | 12.06 | 12.06 | 11.99 | 11.99 | 11.98 |
+| Loop margin (deg) | 65.8 | 65.75 | 66.66 | 64.3 | 64.36 | 62.26 |
+| CM margin (deg) | 61.32 | 64.64 | 62.86 | 57.34 | 58.76 | 57.21 |
+| Output CM error (mV) | 0.8055 | 0.1829 | 2.211 | 2.115 | 0.4718 | 2.787 |
 
 The drawn core alone (`signoff run signoff/illa_core.toml`) matches its schematics in LVS, is clean in DRC except the Gat.f items of its Wave gates (pending, see below), and gives a common-mode margin of 57.9 to 65.7 degrees on its extracted netlist. Its area is 26,780 um^2 for the OTA and 14,481 um^2 for the CMFB.
 
