@@ -78,14 +78,8 @@ def build(source, out):
     x0, well_bottom, x1, well_top = floor.well_row(left + role["other_p"] + right, y)
 
     # averaging resistors and their shunts mirrored at both ends
-    for index, sign in ((0, -1), (1, 1)):
-        x = x0 if sign < 0 else x1
-        shunts = sorted(role[f"average{index}"], key=lambda n: devices[n].model != "cap_cmim")
-        for name in shunts:
-            part = floor.part(name)
-            x += sign * AVERAGE_GAP
-            floor.put(name, x - width(part) if sign < 0 else x, well_bottom, mirror=sign > 0 and part.kind == "rppd")
-            x += sign * width(part)
+    left, right = (sorted(role[f"average{index}"], key=lambda n: devices[n].model != "cap_cmim") for index in (0, 1))
+    floor.outward(left, right, x0, x1, well_bottom, AVERAGE_GAP, mirror_right=("rppd",))
 
     check_placed(block, devices)
     finish(block, ports, channel, order, out)

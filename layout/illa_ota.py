@@ -81,13 +81,7 @@ def build(source, out):
     x0, well_bottom, x1, well_top = floor.well_row(left + role["bias_p"] + right, y)
 
     # Miller capacitors and zero resistors at both ends
-    for index, sign in ((0, -1), (1, 1)):
-        x = x0 if sign < 0 else x1
-        for name in role[f"cap{index}"] + role[f"zero{index}"]:
-            part = floor.part(name)
-            x += sign * CAP_GAP
-            floor.put(name, x - width(part) if sign < 0 else x, well_bottom)
-            x += sign * width(part)
+    floor.outward(role["cap0"] + role["zero0"], role["cap1"] + role["zero1"], x0, x1, well_bottom, CAP_GAP)
 
     check_placed(block, devices)
     finish(block, ports, channel, order, out)

@@ -107,6 +107,17 @@ class Floor:
             x += width(part) + gap
         return top
 
+    def outward(self, left, right, x0, x1, y, gap, mirror_right=()):
+        """Parts placed outward from x0 to the left and from x1 to the right, in list order,
+        those of the kinds in mirror_right mirrored on the right."""
+        for names, sign in ((left, -1), (right, 1)):
+            x = x0 if sign < 0 else x1
+            for name in names:
+                part = self.part(name)
+                x += sign * gap
+                self.put(name, x - width(part) if sign < 0 else x, y, mirror=sign > 0 and part.kind in mirror_right)
+                x += sign * width(part)
+
     def wave_row(self, names, y):
         """Wave units side by side sharing their tie rings, centred on x = 0. Returns the top."""
         part = self.part(names[0])
