@@ -4,9 +4,9 @@ PYTHON ?= python3
 PDK_ROOT ?= /opt/pdk
 STDCELL_SPICE = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
-.PHONY: all deps rtl sizing logic-check test signoff clean
+.PHONY: all deps rtl sizing model logic-check test signoff clean
 
-all: rtl sizing
+all: rtl sizing model
 
 deps:
 	$(PYTHON) -m pip install --quiet --no-cache-dir --root-user-action=ignore -r requirements.txt
@@ -19,6 +19,13 @@ build/rtl/illa_gainctl_mapped.json: rtl/illa_gainctl.sv rtl/synth.tcl
 
 build/rtl/illa_gainctl.spice: build/rtl/illa_gainctl_mapped.json rtl/netlist.py
 	$(PYTHON) rtl/netlist.py $< $(STDCELL_SPICE) $@
+
+# Verilog-A model of the amplifier
+model: build/model/illa_amp.osdi
+
+build/model/illa_amp.osdi: model/illa_amp.va
+	mkdir -p build/model
+	openvaf $< -o $@
 
 # gm/ID tables from ngspice sweeps
 sizing: build/sizing/gmid_nmos.npz
