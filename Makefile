@@ -49,7 +49,7 @@ clean:
 	rm -rf build
 
 # Runs recorded outside CI
-.PHONY: crossings gain-mismatch outcm-mismatch open-loop-hd3
+.PHONY: crossings gain-mismatch outcm-mismatch open-loop-hd3 fault-model-record
 JOBS ?= 4
 
 # Run each block's shortest benches at the crossings of the ranges
@@ -100,3 +100,19 @@ open-loop-hd3: layout
 	    echo "$$out" | grep -e '^hd3 ' -e '^Not a sign-off'; \
 	    echo "$$out" | grep -q 'hd3_db=' || { echo "open-loop-hd3: no figure at $$corner" >&2; exit 1; }; \
 	  done; } > doc/runs/open_loop_hd3.txt
+
+# Record the model's fitted string with and without the planted segment fault
+fault-model-record: layout model
+	rm -rf build/fault_model && mkdir -p build/fault_model
+	git archive HEAD | tar -x -C build/fault_model
+	mkdir -p build/fault_model/build && cp -r build/gds build/model build/fault_model/build/
+	cd build/fault_model && patch -p1 < tests/faults/string_segment_length.patch
+	{ echo "Model parameters fitted at typical with and without tests/faults/string_segment_length.patch,"; \
+	  echo "written by make fault-model-record. The OTA and CMFB are extracted, the strings are schematics."; \
+	  for copy in . build/fault_model; do \
+	    echo; echo "$$copy: signoff sim signoff/illa.toml model --corner typical"; \
+	    out=$$(cd $$copy && signoff sim signoff/illa.toml model --corner typical); \
+	    echo "$$out" | grep -e '^model ' | tr ',' '\n' | grep -e gain -e ratio -e error; \
+	    echo "$$out" | grep -q 'model_error_db=' || { echo "fault-model-record: no figure in $$copy" >&2; exit 1; }; \
+	    grep -o 'rp2=[^ ]*' $$copy/build/signoff/illa.sim.model/spec/model/typical/illa_model.card; \
+	  done; } > doc/runs/fault_model_parameter.txt
