@@ -32,6 +32,12 @@ logic-check: rtl/illa_gainctl.sv tests/logic/tb_illa_gainctl.sv
 	iverilog -g2012 -o build/rtl/tb_illa_gainctl tests/logic/tb_illa_gainctl.sv rtl/illa_gainctl.sv
 	vvp -n build/rtl/tb_illa_gainctl
 
+# gain control through the stock ORFS flow, with its own timing and DRC
+.PHONY: flow
+
+flow:
+	bash flow/run.sh
+
 test: deps all logic-check
 	$(PYTHON) -m pytest tests
 

@@ -1,0 +1,24 @@
+# ILLA gain control constraints
+
+# Clock at 50 MHz
+create_clock -name clk -period 20 [get_ports clk]
+set_clock_uncertainty -setup 0.2 [get_clocks clk]
+set_clock_uncertainty -hold 0.05 [get_clocks clk]
+
+set async_inputs [get_ports {gain[*] rst_n}]
+set select_outputs [get_ports {sel[*]}]
+
+# Drive the inputs
+set_driving_cell -lib_cell sg13g2_buf_4 -pin X [all_inputs]
+
+# gain and rst_n are asynchronous and enter through two-flop synchronisers. Half a period
+# bounds the wire to the first stage, and their hold checks are cut because any arrival is legal.
+set_input_delay -max 10 -clock clk $async_inputs
+set_input_delay -min 0 -clock clk $async_inputs
+set_false_path -hold -from $async_inputs
+
+# Load the tap switch drivers
+# Each select sees about 5 fF of driver gate and 15 fF of wire. The drivers get the second half of the period.
+set_load 0.02 $select_outputs
+set_output_delay -max 10 -clock clk $select_outputs
+set_output_delay -min 0 -clock clk $select_outputs
