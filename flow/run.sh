@@ -6,6 +6,8 @@ root=$(cd "$(dirname "$0")/.." && pwd)
 work=${SIGNOFF_DIR:-$root/build/flow}
 mkdir -p "$work"
 work=$(cd "$work" && pwd)
+FLOW_HOME=${FLOW_HOME:-/opt/orfs/flow}
+PDK_ROOT=${PDK_ROOT:-/opt/pdk}
 platform_dir=$FLOW_HOME/platforms/ihp-sg13g2
 drc_dir=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/drc
 cores=3
