@@ -122,3 +122,9 @@ fault-model-record: layout model
 	    echo "$$out" | grep -q 'model_error_db=' || { echo "fault-model-record: no figure in $$copy" >&2; exit 1; }; \
 	    grep -o 'rp2=[^ ]*' $$copy/build/signoff/illa.sim.model/spec/model/typical/illa_model.card; \
 	  done; } > doc/runs/fault_model_parameter.txt
+
+# Datasheet tables from the last whole make signoff
+.PHONY: datasheet-tables
+
+datasheet-tables:
+	$(PYTHON) doc/results.py --run build/signoff --out doc/datasheet_results.rst
