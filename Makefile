@@ -49,7 +49,7 @@ clean:
 	rm -rf build
 
 # Runs recorded outside CI
-.PHONY: crossings gain-mismatch outcm-mismatch open-loop-hd3 fault-model-record
+.PHONY: crossings gain-mismatch outcm-mismatch open-loop-hd3 fault-model-record model-spectrum noise-density plots
 JOBS ?= 4
 
 # Run each block's shortest benches at the crossings of the ranges
@@ -116,3 +116,18 @@ fault-model-record: layout model
 	    echo "$$out" | grep -q 'model_error_db=' || { echo "fault-model-record: no figure in $$copy" >&2; exit 1; }; \
 	    grep -o 'rp2=[^ ]*' $$copy/build/signoff/illa.sim.model/spec/model/typical/illa_model.card; \
 	  done; } > doc/runs/fault_model_parameter.txt
+
+# Spectra and gain of the fitted model at typical and at its worst corner
+model-spectrum: layout model
+	$(PYTHON) model/spectrum.py --jobs 2
+
+# Record the input noise density of the transistors from 100 Hz to 100 MHz
+noise-density: layout
+	mkdir -p build
+	printf 'include = "signoff/illa.toml"\n\n[[bench]]\nname = "noise_sweep"\ndeck = "benches/noise_sweep.sp"\n' > build/noise_density.toml
+	signoff validate build/noise_density.toml
+	$(PYTHON) sizing/noise_density.py --config build/noise_density.toml
+
+# Datasheet plots from the records in doc/runs
+plots:
+	$(PYTHON) doc/plots.py --out doc/plots

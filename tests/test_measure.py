@@ -13,7 +13,8 @@ ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 SCRIPT = ROOT / "benches" / "measure.py"
 
-sys.path.insert(0, str(ROOT / "benches"))
+# Append, so that benches/model.py does not hide the model package
+sys.path.append(str(ROOT / "benches"))
 import measure  # noqa: E402
 
 F0 = 1e6

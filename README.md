@@ -102,7 +102,7 @@ Two planted faults, each a patch under tests/faults/ that signoff applies to a c
 | cmfb_inputs_swapped | the CMFB error pair's inputs exchanged in the schematic, so the common-mode loop turns positive | output_cm in signoff/illa.toml |
 | wave_apothems_on_radii | every Wave unit drawn with its octagon apothems on the channel radii, about 6% wide | LVS in signoff/illa_core.toml |
 
-Runs outside CI are recorded in doc/runs/: the crossings of the specification's ranges (`make crossings`), the gain mismatch at the worst corner (`make gain-mismatch`), the output common mode over mismatch (`make outcm-mismatch`) and the open-loop distortion of the OTA (`make open-loop-hd3`).
+Runs outside CI are recorded in doc/runs/: the crossings of the specification's ranges (`make crossings`), the gain mismatch at the worst corner (`make gain-mismatch`), the output common mode over mismatch (`make outcm-mismatch`), the open-loop distortion of the OTA (`make open-loop-hd3`), the spectra and gain of the fitted model (`make model-spectrum`) and the input noise density (`make noise-density`). `make plots` draws the datasheet plots in doc/plots/ from those records.
 
 ## Set-up
 
@@ -129,4 +129,4 @@ To run one bench at one corner while you work, use `signoff sim signoff/illa.tom
 | benches/ | one ngspice deck a specification row, shared includes, and measure.py for the transient figures |
 | signoff/ | illa.toml and illa_core.toml, the locked copies illa.limits.toml and illa_core.limits.toml, and pending |
 | tests/ | pytest tests, the RTL self-check, test inputs in tests/cases/, and the planted faults in tests/faults/ |
-| doc/ | design_review.rst, design_notes.rst, runs/ (recorded runs), plots/gmid.png (sizing/gmid.py) and plots/illa_core_layout.png (layout/png.py) |
+| doc/ | design_review.rst, design_notes.rst, runs/ (recorded runs), plots/gmid.png (sizing/gmid.py), plots/illa_core_layout.png (layout/png.py), and plots/gain_vs_frequency.png, thd_vs_amplitude.png and noise_density.png (doc/plots.py) |

@@ -8,6 +8,8 @@ The files here are the records of runs that are too long or too broad for CI. Ea
 | gain_mismatch.txt | `make gain-mismatch` | sizing/gain_mismatch.py | 35 s |
 | output_cm_mismatch.txt | `make outcm-mismatch` | the Makefile target | 22 s |
 | open_loop_hd3.txt | `make open-loop-hd3` | the Makefile target and benches/openloop_hd3.sp | 2.5 min |
+| model_spectrum.txt, model_spectrum_gain.csv, model_spectrum_distortion.csv | `make model-spectrum` | model/spectrum.py | 40 s (2 at a time) |
+| noise_density.txt | `make noise-density` | sizing/noise_density.py and benches/noise_sweep.sp | 7 s |
 
 ## Crossings
 
@@ -56,3 +58,20 @@ The second `make gain-mismatch` records the centred strings. One pass was enough
 ## Open-loop distortion
 
 `make open-loop-hd3` drives the OTA's gates with a 1 MHz differential tone while each gate is held at its tap's DC level through a filter far slower than the run, so the loop is closed for the operating point and open for the tone. The drive is sized from the open-loop gain at 1 MHz for 0.8 Vppd at the output, with the 12 dB taps selected. The record gives THD and HD3 at every corner of signoff/illa.toml.
+
+## Model spectra
+
+`make model-spectrum` fits the Verilog-A model at every corner of signoff/illa.toml with the model bench, and then simulates the model alone, with the card of typical and of the worst corner. The worst corner is the one whose card predicts the largest third harmonic for the 12 dB step at 0.8 Vppd and 1 MHz, from c3 and the loop gain at 3 MHz. Because the model's cubic is referred to the OTA input, this corner need not be the one with the least loop gain, and the record lists both.
+
+Each step gets an AC sweep from 10 kHz to 1 GHz, for its -3 dB bandwidth and peaking, and tones for THD and SFDR at 0.2 to 1.0 Vppd at 1 MHz and at 100 kHz to 10 MHz at 0.8 Vppd. The drive of each tone is sized from an AC run at the tone. A tone is a transient of 4096 samples over 31 cycles after the start-up, with a maximum step of 1/8 sample, and a record whose bins next to the fundamental are above -130 dBc is refused as not coherent. The same runs with c3 = 0 and no swing limits give the numerical floor, which is also recorded. A point that can't be measured is written as FAILED, and the target then exits non-zero. The two CSV files hold the data of the plots.
+
+Note that these figures describe the model, whose distortion comes only from its fitted cubic and swing limits. They are not a substitute for a transistor run such as `make open-loop-hd3` or the thd bench.
+
+## Noise density
+
+`make noise-density` writes build/noise_density.toml, which includes signoff/illa.toml and adds benches/noise_sweep.sp as a bench, and runs it at typical. The deck sweeps the input-referred noise of the 12 dB step from 100 Hz to 100 MHz at 10 points a decade, with the 200 ohm source resistors included. The OTA and CMFB come from their extracted layouts, and the record keeps the line in which signoff names the cells taken from schematics.
+
+## Plots
+
+`make plots` runs doc/plots.py, which reads only model_spectrum_gain.csv, model_spectrum_distortion.csv and noise_density.txt and writes gain_vs_frequency.png, thd_vs_amplitude.png and noise_density.png into doc/plots/. Run it after either record changes. A missing or unreadable record stops it with an error.
+
