@@ -12,9 +12,9 @@ deps:
 	$(PYTHON) -m pip install --quiet --no-cache-dir --root-user-action=ignore -r requirements.txt
 
 # gain control as kit standard cells
-rtl: build/rtl/illa_gainctl.spice
+rtl: build/rtl/illa_gainctl.spice build/rtl/illa_gainctl_mapped.v
 
-build/rtl/illa_gainctl_mapped.json: rtl/illa_gainctl.sv rtl/synth.tcl
+build/rtl/illa_gainctl_mapped.json build/rtl/illa_gainctl_mapped.v &: rtl/illa_gainctl.sv rtl/synth.tcl
 	yosys -q -c rtl/synth.tcl
 
 build/rtl/illa_gainctl.spice: build/rtl/illa_gainctl_mapped.json rtl/netlist.py

@@ -1,0 +1,2 @@
+module illa_gainctl (input logic clk;
+endmodule
