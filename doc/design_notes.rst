@@ -401,3 +401,53 @@ Fix
    The guess sits only in the static select and open-loop includes
    (``benches/illa_sel.spi``, ``benches/illa_open.spi``), which no ``uic``
    deck uses. The tone and start-up benches power up from 0 V as before.
+
+Gain control core under the power ring's size
+---------------------------------------------
+
+Symptom
+   The first floorplan of the gain control in the OpenROAD flow asked for a
+   100 um core and got one just under 100 um tall.
+
+Cause
+   The flow snaps the core to the placement site grid. The kit's power ring
+   needs a core of at least 100 um, 20 um inside the die.
+
+Fix
+   flow/config.mk sets the die (140.64 x 144.74 um) and the core
+   (100.32 x 102.06 um) on the site grid, so no snapping shrinks them.
+
+Waveform time unit in the logic bench
+-------------------------------------
+
+Symptom
+   A run of the logic bench wrote its digital waveforms with a 1 ps time
+   unit, coarser than the bench's 10 ps bridge delays.
+
+Cause
+   ngspice's ``eprvcd`` takes its time unit from the transient step unless
+   one is given.
+
+Fix
+   benches/logic.py passes ``-t 1f`` to ``eprvcd``, and the reader refuses a
+   file in any other unit.
+
+Optimistic distortion of the model
+----------------------------------
+
+Symptom
+   At 0.8 Vppd, 1 MHz and the 12 dB step the fitted model gives -93.9 dB of
+   THD at typical, -77.0 dB at slow_hot and -70.8 dB at fs_hot_low
+   (doc/runs/model_spectrum.txt). The thd row of the ``make signoff`` run
+   gives -85.7, -69.8 and -70.0 dB on the transistors.
+
+Cause
+   The model takes its cubic from a DC sweep of the OTA under its load, so it
+   holds the static curvature of the transfer and leaves out what the OTA
+   adds at the 3 MHz harmonic, where its loop gain is lowest at the slow, hot
+   corners.
+
+Fix
+   None in the model. The datasheet states that the model's long-spectrum
+   distortion figures are optimistic by 0.8 to 8 dB at 1 MHz, and the thd row
+   on the transistors stays the figure that is held to the limit.

@@ -1,9 +1,15 @@
 """Model parameters from block simulations"""
 
 import math
+import sys
 from pathlib import Path
 
 import numpy as np
+
+# The bench helpers sit last on the path, so benches/model.py never hides this package.
+sys.path.append(str(Path(__file__).resolve().parent.parent / "benches"))
+
+import measure  # noqa: E402
 
 STEPS = ("gain0", "gain6", "gain12")
 SOURCE_OHM = 200.0
@@ -15,33 +21,12 @@ class FitError(Exception):
 
 def read_columns(path, vectors, min_rows=1):
     """Value columns of an ngspice wrdata file of (x, value) pairs, and its x column."""
-    path = Path(path)
-    if not path.is_file():
-        raise FitError(f"{path}: no such file")
     try:
-        text = path.read_text()
-    except (OSError, UnicodeDecodeError) as error:
-        raise FitError(f"{path}: can't be read ({error})") from None
-
-    # Parse rows of numbers
-    rows = []
-    for number, line in enumerate(text.splitlines(), 1):
-        fields = line.split()
-        if not fields:
-            continue
-        try:
-            values = [float(field) for field in fields]
-        except ValueError:
-            raise FitError(f"{path}:{number}: not a number in {line.strip()!r}") from None
-        if len(values) != 2 * vectors:
-            raise FitError(f"{path}:{number}: {len(values)} columns, expected {2 * vectors}")
-        rows.append(values)
-    if len(rows) < min_rows:
-        raise FitError(f"{path}: {len(rows)} rows, expected at least {min_rows}")
-
-    data = np.array(rows)
-    if not np.all(np.isfinite(data)):
-        raise FitError(f"{path}: NaN or infinite value")
+        path, data, _ = measure.read_table(Path(path).resolve(), vectors=vectors)
+    except measure.MeasureError as error:
+        raise FitError(str(error)) from None
+    if len(data) < min_rows:
+        raise FitError(f"{path}: {len(data)} rows, expected at least {min_rows}")
     return data[:, 0], [data[:, 2 * index + 1] for index in range(vectors)]
 
 

@@ -1,0 +1,362 @@
+ILLA datasheet
+==============
+
+ILLA is a fully differential programmable-gain amplifier for the readout
+channel of a dosimeter chip on IHP SG13G2. It takes the differential output of
+the sensor's transimpedance stage through 200 ohm per side and drives the
+on-chip ADC, 2 pF per output, at a gain of 0, 6 or 12 dB. It runs from a 1.08
+to 1.32 V supply over -40 to 85 C and draws about 1.3 mW. The input pair and
+the tail mirror of its OTA are Wave (S-gate) MOSFETs, a layout for hardness by
+design that is symmetric where an annular gate is not ("Mitigating MOSFET
+Radiation Effects by Using the Wave Layout in Analog ICs Applications",
+Section III). There is no radiation model in the kit, so no dose figure is
+given.
+
+The gain is set by two tapped rppd strings. The string of each side runs from
+its input pin to the output of the opposite polarity, and the OTA input of that
+side is connected to one tap through a PMOS switch. Because the OTA input
+draws no current, the switch carries no signal current, and the gain is the
+string resistance after the tap over the resistance before it, the 200 ohm
+source included. A small synchronous block sets the tap from two asynchronous
+gain pins.
+
+Block diagram
+-------------
+
+::
+
+              200R   +-------------------- string P (rppd, taps 0/6/12 dB) ----+
+    sensor P --/\/\--+ inp                                                      |
+                          tap switches (PMOS, no signal current)                |
+                                |                                               |
+                                v   +---------------- illa_ota ----------+      |
+                             in_p --| Wave NMOS pair -> folded cascode   |-- outn --> ADC N (2 pF)
+                             in_n --| Wave tail mirror -> NMOS CS stage  |-- outp --> ADC P (2 pF)
+                                ^   | Miller Cc, Rz                      |      |
+                                |   +--------^-------------^-------------+      |
+                                |            | vcmfb       | ibias              |
+    sensor N --/\/\--+ inn      |   +-- illa_cmfb -----+   |  +-- illa_bias --+ |
+              200R   +----------+   | output average,  |<--+  | constant gm,  | |
+                     string N       | replica of one   |      | start-up      | |
+                                    | folded side      |      +---------------+ |
+                                    +------------------+                        |
+    gain[1:0], clk, rst_n --> illa_gainctl (kit standard cells) --> sel[2:0] to the tap switches
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Contents
+   * - illa_ota
+     - Wave NMOS pair and Wave tail mirror into a folded cascode, NMOS
+       common-source second stage with PMOS loads, Miller capacitors with
+       rppd zero resistors
+   * - illa_cmfb
+     - Output average through two rppd resistors, error amplifier built as a
+       replica of one side of the folded stage, common-mode start-up clamp
+   * - illa_bias
+     - Constant-gm beta multiplier on rppd with its start-up branch
+   * - illa_network
+     - Two compensated tapped rppd strings (each segment shunted by cap_cmim
+       for a 15 ns time constant), six PMOS tap switches with their n-wells on
+       the taps, and their drivers
+   * - illa_gainctl
+     - Synchroniser, two-cycle stability filter, make-before-break tap change,
+       reset to 0 dB
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Level
+     - Note
+   * - vdd, vss
+     - supply
+     - 1.08 to 1.32 V
+     - 1.2 V nominal
+   * - inp, inn
+     - input
+     - 0.7 V common mode
+     - from the sensor stage through 200 ohm per side
+   * - outp, outn
+     - output
+     - 0.7 V common mode, 0.5 to 0.9 V
+     - 2 pF each (ADC)
+   * - vcm
+     - input
+     - 0.7 V
+     - common-mode reference, gate load only
+   * - gain[1:0]
+     - input
+     - CMOS, asynchronous
+     - see the gain settings below
+   * - clk
+     - input
+     - CMOS, up to 50 MHz
+     - the chip's clock
+   * - rst_n
+     - input
+     - CMOS, asynchronous assert, active low
+     - selects 0 dB
+
+Gain settings
+-------------
+
+The gain is measured from the source's open-circuit voltage to the
+differential output. Each string is 24 kohm with the 200 ohm source, and the
+taps divide it as below. The ratios lie slightly above 1, 2 and 4 so that the
+OTA's finite gain is made up at the middle of the corners.
+
+.. list-table::
+   :header-rows: 1
+
+   * - gain[1:0]
+     - Gain
+     - Tap
+     - Resistance before the tap
+     - Resistance after the tap
+   * - 00
+     - 0 dB
+     - sel[0]
+     - 12.0 kohm
+     - 12.0 kohm
+   * - 01
+     - 6 dB
+     - sel[1]
+     - 8.0 kohm
+     - 16.0 kohm
+   * - 10, 11
+     - 12 dB
+     - sel[2]
+     - 4.8 kohm
+     - 19.2 kohm
+
+Gain control
+------------
+
+The gain pins are sampled on the rising clock edge by a two-flop
+synchroniser. A code is taken only when it is sampled on two consecutive
+edges and differs from the present step, so a glitch or skew between the two
+gain bits never reaches the taps. When a code is taken, the new tap is closed
+one clock before the old tap opens, so the OTA input always has a tap. Codes
+10 and 11 both select 12 dB. rst_n low selects 0 dB at once, without the
+overlap cycle, and after rst_n rises the gain pins are sampled from the third
+rising edge. The figures below are for a 50 MHz clock (T = 20 ns), with about
+0.25 ns of clock to output in the kit's flip-flops.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Clocks
+     - At 50 MHz
+   * - Gain pin change to new tap closed
+     - 3 to 4 T
+     - 60 to 80 ns
+   * - Gain pin change to old tap opened
+     - 4 to 5 T
+     - 80 to 100 ns
+   * - Overlap, both taps closed
+     - 1 T
+     - 20 ns
+   * - Code held for less than 1 T
+     - never taken
+     - under 20 ns
+   * - Code held for 1 to 2 T
+     - taken if sampled on two edges
+     - 20 to 40 ns
+   * - Code held for 2 T or more
+     - always taken
+     - 40 ns or more
+   * - rst_n low to 0 dB
+     - asynchronous
+     - about 0.25 ns
+   * - rst_n high to the tap of a held code
+     - 5 to 6 T
+     - 100 to 120 ns
+
+These rules are checked by the ``logic`` bench (benches/logic.py). It runs the
+RTL in Icarus through ngspice's d_cosim, driving the Verilog-A model's select
+inputs through 1 kohm and 20 fF, with pins driven through 1 kohm and 200 ps
+edges. A fixed-seed sequence of 2,000 random gain events with glitches, skew
+between the bits and resets, plus directed cases, gives 16,384 checked
+cycles against a reference model of the rules. The same bench runs a reset
+test in Icarus on the RTL and on the synthesised netlist, with every input
+unknown until reset and the clock running, and counts outputs still unknown
+after reset. The gain control goes through the stock OpenROAD flow for
+ihp-sg13g2 (flow/run.sh) with a 50 MHz clock and a 5% derate, and is timed
+with the slow and the fast Liberty corner each loaded alone.
+
+Characteristics
+---------------
+
+Every figure below comes from the whole ``make signoff`` run that CI also
+makes, run on the sources of this revision on 8 cores. In that run, signoff
+simulates the OTA and the CMFB from their extracted layouts and the bias and
+the network from their schematics, and the whole-circuit rows (tone, power)
+also hold the gain control as the transistors of its kit cells. The model row
+compares the Verilog-A model with those transistors. The logic rows come from
+the RTL, and the slack and violation rows from the routed gain control. The
+Netlist column names the source of each row. The tables are written by
+doc/results.py from that run's spec/values.csv files and model cards (``make
+datasheet-tables`` after ``make signoff``).
+
+.. include:: datasheet_results.rst
+
+Verilog-A model
+---------------
+
+model/illa_amp.va is a behavioural model of the whole amplifier with the ports
+of illa_amp, compiled by OpenVAF (``make model``). It is continuous-time, so
+each select is an analog input that turns its tap on above vdd/2. The model
+holds:
+
+- both tapped strings with their 15 ns shunts and their thermal noise, so the
+  gain of a step is G = R_after / R_before with the source resistance in
+  R_before,
+- the tap switches, whose conductance follows their select voltage,
+- the OTA as a transconductor into a dominant pole with DC gain a0 and unity
+  frequency gbw, then a second pole fp2, with a cubic static error (the input
+  that an output vod needs is vod/a0 + c3 vod^3),
+- the output common mode as vcm + dvcm, and symmetric swing limits between
+  vlow and vhigh with a sharp limiter,
+- the OTA's input noise density en and the supply current idd.
+
+The ``model`` bench of signoff/illa.toml (benches/model.py, fit in
+model/fit.py) fits every parameter at each corner from simulations of the
+blocks at that corner: the string segments and switch resistance from an
+operating point of illa_network, a0, gbw and fp2 from the OTA's open-loop
+response under the string and 2 pF (the crossover and its phase are kept),
+c3, vlow and vhigh from a DC sweep through both swing limits, dvcm and idd
+from the operating point, and en so that the model's input noise at the
+12 dB step and 1 MHz equals the transistors'. It then simulates the
+transistors and the model in the same testbench and prints model_error_db,
+the largest difference of the three step gains at 100 kHz. The fitted
+parameters are listed above.
+
+The model follows the transistors closely in gain, and less closely
+elsewhere. Its 12 dB bandwidth lies 6 to 12% above the transistors' at every
+corner (the model bench prints both). The two-pole fit leaves out the OTA's
+higher poles and its zero.
+Its distortion comes only from the static cubic and the swing limits, so it
+leaves out what the OTA adds at the harmonics' frequencies. At 0.8 Vppd,
+1 MHz and the 12 dB step, the model gives -93.9, -77.0 and -70.8 dB of THD at
+typical, slow_hot and fs_hot_low (doc/runs/model_spectrum.txt), where the
+transistors give -85.7, -69.8 and -70.0 dB in the thd row above. The
+long-spectrum distortion figures below are therefore optimistic, by 0.8 to
+8 dB at 1 MHz.
+
+Long spectra
+------------
+
+These curves come from the Verilog-A model fitted at typical and at
+fs_hot_low, the corner whose fitted card predicts the largest third harmonic
+at the 12 dB step (``make model-spectrum``, record in
+doc/runs/model_spectrum.txt). Each tone is a coherent record of 4096 samples
+over 31 cycles after the start-up transient. The same runs with the cubic and
+the limits removed give a floor below -245 dB, so the figures are the model's
+and not the simulator's.
+
+.. list-table:: Model, 0.8 Vppd output at 1 MHz
+   :header-rows: 1
+
+   * - Step
+     - THD, typical (dB)
+     - SFDR, typical (dB)
+     - THD, fs_hot_low (dB)
+     - SFDR, fs_hot_low (dB)
+     - -3 dB bandwidth, typical (MHz)
+     - -3 dB bandwidth, fs_hot_low (MHz)
+   * - 0 dB
+     - -101.8
+     - 101.9
+     - -78.7
+     - 78.7
+     - 62.5
+     - 73.2
+   * - 6 dB
+     - -98.3
+     - 98.4
+     - -75.2
+     - 75.2
+     - 40.4
+     - 49.0
+   * - 12 dB
+     - -93.9
+     - 94.1
+     - -70.8
+     - 70.9
+     - 22.7
+     - 27.6
+
+Over 0.2 to 1.0 Vppd the model's THD rises by about 12 dB for each doubling
+of the amplitude, as a cubic gives, and reaches -66.0 dB at 1.0 Vppd on the
+12 dB step at fs_hot_low. From 100 kHz to 10 MHz at 0.8 Vppd it rises by
+10 dB at typical on the 0 dB step and by less on the others, as the loop gain
+falls.
+
+.. figure:: plots/gain_vs_frequency.png
+
+   Gain of each step against frequency, Verilog-A model fitted at typical and
+   at fs_hot_low. Drawn by doc/plots.py from doc/runs/model_spectrum_gain.csv.
+
+.. figure:: plots/thd_vs_amplitude.png
+
+   THD at 1 MHz against the differential output amplitude, Verilog-A model.
+   Drawn by doc/plots.py from doc/runs/model_spectrum_distortion.csv.
+
+.. figure:: plots/noise_density.png
+
+   Input-referred noise density at the 12 dB step and typical, with the
+   200 ohm source resistors, from the transistors with the OTA and CMFB
+   extracted and the other blocks as schematics (``make noise-density``,
+   record in doc/runs/noise_density.txt). It is 19.0 nV/rtHz at 1 MHz.
+
+Layout
+------
+
+The OTA and the CMFB are drawn by layout/illa_ota.py and layout/illa_cmfb.py
+with gdstk (``make layout``). The Wave input pairs are common-centroid arrays
+with dummies, the tail units sit around their diode, and the rest is
+mirror-symmetric about the same axis.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Area (um^2)
+   * - illa_ota
+     - 26,780
+   * - illa_cmfb
+     - 14,481
+
+The areas are signoff's figures from the extracted cells of the same run. The
+network, the bias and the gain control are not drawn yet, so the area of the
+whole amplifier is not given.
+
+.. figure:: plots/illa_core_layout.png
+
+   Drawn OTA (left) and CMFB (right), drawn by layout/png.py from the GDS of
+   ``make layout``.
+
+Limitations
+-----------
+
+The drawn core is clean in the kit's DRC except the extra rule Gat.f, which
+flags every bent gate on Activ, and so every Wave unit. Those items stay open
+in signoff/pending, and tests/test_layout_blocks.py checks that every Gat.f
+marker lies on a Wave gate. Every other row above is met.
+
+The output common mode is held within 10 mV of vcm at every corner without
+mismatch. Over 30 mismatch samples it reaches 15.7 mV at fs_hot_low
+(doc/runs/output_cm_mismatch.txt). The input noise at the 12 dB step is
+19.0 nV/rtHz against a limit of 20, so little margin is left. Both findings
+are kept in doc/design_review.rst.
+
+Below 1 MHz the input noise rises with the transistors' flicker noise, to
+27.2 nV/rtHz at 100 kHz (doc/runs/noise_density.txt). The model carries white
+noise only.
