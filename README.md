@@ -4,6 +4,8 @@ ILLA is a fully differential programmable-gain amplifier for the readout channel
 
 The gain is set by two tapped rppd strings. The string of each side runs from its input pin to the opposite output, and the OTA input is connected to one tap through a PMOS switch. Because the OTA input draws no current, the switch carries no signal current, and the gain is the ratio of the string resistance after the tap to the resistance before it. A small synchronous logic block picks the tap from two asynchronous gain pins.
 
+doc/datasheet.rst is the datasheet: pins and levels, gain settings, the gain control's timing, every row at every corner, the model and its long spectra, and the layout.
+
 ## Block diagram
 
 ```
@@ -53,7 +55,7 @@ The OTA and the CMFB are drawn by layout/illa_ota.py and layout/illa_cmfb.py wit
 
 ## Results
 
-The table is the spec/table.md of the `signoff run signoff/illa.toml` that `make signoff` makes on this revision, at six corners: typical, slow_cold, slow_hot, fast_hot, fast_cold and fs_hot_low (fs, 1.08 V, 85 C, bcs passives). illa_ota and illa_cmfb are simulated from their extracted layouts, and illa_bias, illa_network and the gain control from their schematics, which is why signoff labels each status "on the schematic". The same run is made by CI.
+The table is the spec/table.md of the `signoff run signoff/illa.toml` that `make signoff` makes on this revision, at six corners: typical, slow_cold, slow_hot, fast_hot, fast_cold and fs_hot_low (fs, 1.08 V, 85 C, bcs passives). The run ends in SIGNOFF PASS. illa_ota and illa_cmfb are simulated from their extracted layouts, and illa_bias, illa_network and the gain control's kit cells from their schematics, which is why signoff labels each analog status "on the schematic". The model row compares the Verilog-A model with those transistors, the two logic rows come from the RTL, and the slack and violation rows from the routed gain control. CI makes the same run. doc/datasheet.rst gives every row at every corner.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -70,12 +72,12 @@ The table is the spec/table.md of the `signoff run signoff/illa.toml` that `make
 | Worst step gain error of a 1 MHz tone, whole circuit with its logic | at most 0.15 | 0.012844 | dB | typical | 0.012844 | 0.012844 | met on the schematic |
 | Worst step gain error of a 1 MHz tone, whole circuit with its logic, every corner | at most 0.25 | 0.05862 | dB | fs_hot_low | 0.012844 | 0.05862 | met on the schematic |
 | Time from the supply reaching its corner value until the bias current and the output common mode last enter 10% of their final values, or 0 if that was earlier | at most 10 | 0 | us | typical tramp=1e-06 | 0 | 0 | met on the schematic |
-| Largest difference between the Verilog-A model's step gain and the transistors' at 100 kHz | at most 0.1 |  | dB |  |  |  | not measured |
-| Failures of the self-checking logic testbench against its reference model | at most 0 |  |  |  |  |  | not measured |
-| Outputs still unknown after reset, in Icarus | at most 0 |  |  |  |  |  | not measured |
-| Worst setup or hold slack of the routed logic at the slow corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Worst setup or hold slack of the routed logic at the fast corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Routing and design-rule violations of the routed logic | at most 0 |  |  |  |  |  | not measured |
+| Largest difference between the Verilog-A model's step gain and the transistors' at 100 kHz | at most 0.1 | 0.002843 | dB | fs_hot_low | 0.001565 | 0.002843 | met on the schematic |
+| Failures of the self-checking logic testbench against its reference model | at most 0 | 0 |  | typical | 0 | 0 | met |
+| Outputs still unknown after reset, in Icarus | at most 0 | 0 |  | typical | 0 | 0 | met |
+| Worst setup or hold slack of the routed logic at the slow corner, 5% derate | at least 0 | 0.3553 | ns | typical | 0.3553 | 0.3553 | met |
+| Worst setup or hold slack of the routed logic at the fast corner, 5% derate | at least 0 | 0.1169 | ns | typical | 0.1169 | 0.1169 | met |
+| Routing and design-rule violations of the routed logic | at most 0 | 0 |  | typical | 0 | 0 | met |
 | Input-referred offset sigma at the 12 dB step, no trim | at most 2 | 0.99893 | mV | typical, sigma of 30 samples | 0.99893 | 0.99893 | met on the schematic (stretch) |
 | Output spur from a 50 mV, 50 MHz square wave with 200 ps edges on the supply, against a 0.8 Vppd output | at most -60 | -78.011 | dBc | typical sample 3 | -81.392 | -78.011 | met on the schematic (stretch) |
 | Largest distance of the output common mode from vcm over the three steps | at most 10 | 2.7873 | mV | fs_hot_low | 0.18293 | 2.7873 | met on the schematic |
@@ -90,33 +92,49 @@ The core rows at each corner, from the values.csv of the same run:
 | Loop margin (deg) | 65.8 | 65.75 | 66.66 | 64.3 | 64.36 | 62.26 |
 | CM margin (deg) | 61.32 | 64.64 | 62.86 | 57.34 | 58.76 | 57.21 |
 | Output CM error (mV) | 0.8055 | 0.1829 | 2.211 | 2.115 | 0.4718 | 2.787 |
+| Model error (dB) | 0.0021 | 0.0024 | 0.0028 | 0.0021 | 0.0016 | 0.0028 |
 
-The drawn core alone (`signoff run signoff/illa_core.toml`) matches its schematics in LVS, is clean in DRC except the Gat.f items of its Wave gates (pending, see below), and gives a common-mode margin of 57.9 to 65.7 degrees on its extracted netlist. Its area is 26,780 um^2 for the OTA and 14,481 um^2 for the CMFB.
+The drawn core alone (`signoff run signoff/illa_core.toml`) matches its schematics in LVS, is clean in DRC except the Gat.f items of its Wave gates, and gives a common-mode margin of 57.9 to 65.7 degrees on its extracted netlist. Its area is 26,780 um^2 for the OTA and 14,481 um^2 for the CMFB. That run ends in SIGNOFF OPEN, because the kit's extra DRC rule Gat.f flags every bent gate on Activ, which every Wave unit is. Those items stand in signoff/pending with a 'tool:' reason, and tests/test_layout_blocks.py checks that every Gat.f marker lies on a Wave gate. Nothing else is pending.
 
-The rows marked "not measured" have no bench yet. They stand in signoff/pending, with every other part of the specification that is not built (Verilog-A model, logic testbench, reset test, OpenROAD flow, two planted faults and the datasheet). The kit's extra DRC rule Gat.f flags every bent gate on Activ, which every Wave unit is, so those items stay open with a 'tool:' reason, and tests/test_layout_blocks.py checks that every Gat.f marker lies on a Wave gate.
+## Model
 
-Two planted faults, each a patch under tests/faults/ that signoff applies to a copy of the project, are caught in CI:
+model/illa_amp.va is a Verilog-A model of the whole amplifier with the ports of illa_amp, compiled by OpenVAF. It holds the two tapped strings, the tap switches driven by analog select inputs, a two-pole OTA with finite DC gain and a cubic static error, the output common mode, the swing limits and the input noise density. The `model` bench (benches/model.py, fit in model/fit.py) fits its parameters at each corner from simulations of the blocks at that corner, then runs the transistors and the model in the same testbench and prints model_error_db, the largest difference of the three step gains at 100 kHz. The model carries the long-spectrum runs (`make model-spectrum`), whose results are in doc/runs/model_spectrum.txt and in the datasheet.
+
+## Gain control
+
+The `logic` bench (benches/logic.py) runs rtl/illa_gainctl.sv in Icarus through ngspice's d_cosim, driving the model's select inputs, and checks every clock cycle against a reference model of the rules: the tap of each settled code, make-before-break, the two-cycle filter on glitches and skew, and reset to 0 dB. Its fixed-seed sequence holds 2,000 random gain events and the directed cases. The same bench runs a reset test in Icarus on the RTL and on the synthesised netlist, with every input unknown until reset, and counts outputs still unknown after reset.
+
+flow/run.sh takes the gain control through the stock OpenROAD-flow-scripts flow for ihp-sg13g2 (`make flow`), with slow and fast corners repaired together. It then times the routed block with each Liberty corner loaded alone, on the flow's extracted SPEF, with a 5% early and late derate and flow/constraint.sdc at 50 MHz, and runs the kit's KLayout DRC on the final GDS. Density rules are left out of that DRC, because they are met by fill on the whole die. The asynchronous gain and rst_n pins are bounded to half a period, and sel[2:0] drive 20 fF each.
+
+## Planted faults
+
+Each fault is a patch under tests/faults/ that signoff applies to a copy of the project, and each is caught in CI:
 
 | Fault | Slip | Caught by |
 |---|---|---|
 | cmfb_inputs_swapped | the CMFB error pair's inputs exchanged in the schematic, so the common-mode loop turns positive | output_cm in signoff/illa.toml |
+| string_segment_length | the second segment of both strings drawn with the third segment's length, which moves the model's fitted string (rp2 from 3,199 to 3,996 ohm at typical, doc/runs/fault_model_parameter.txt) | gain6 in signoff/illa.toml |
 | wave_apothems_on_radii | every Wave unit drawn with its octagon apothems on the channel radii, about 6% wide | LVS in signoff/illa_core.toml |
+| make_before_break_dropped | the new tap replaces the old one at the same clock edge, with no overlap cycle | logic_bench in signoff/illa.toml |
 
-Runs outside CI are recorded in doc/runs/: the crossings of the specification's ranges (`make crossings`), the gain mismatch at the worst corner (`make gain-mismatch`), the output common mode over mismatch (`make outcm-mismatch`), the open-loop distortion of the OTA (`make open-loop-hd3`), the spectra and gain of the fitted model (`make model-spectrum`) and the input noise density (`make noise-density`). `make plots` draws the datasheet plots in doc/plots/ from those records.
+## Recorded runs
+
+Runs outside CI are recorded in doc/runs/: the crossings of the specification's ranges (`make crossings`), the gain mismatch at the worst corner (`make gain-mismatch`), the output common mode over mismatch (`make outcm-mismatch`), the open-loop distortion of the OTA (`make open-loop-hd3`), the spectra and gain of the fitted model (`make model-spectrum`), the input noise density (`make noise-density`) and the model's fitted string under the planted segment fault (`make fault-model-record`). `make plots` draws the datasheet plots in doc/plots/ from those records, and `make datasheet-tables` writes the datasheet's tables from the last `make signoff`.
 
 ## Set-up
 
-You need the tools of this machine on PATH (ngspice 45, Yosys with read_slang, Icarus Verilog, Python 3.11 with pip), the IHP SG13G2 PDK under `$PDK_ROOT` (default /opt/pdk), and `signoff`, the project's sign-off command (`signoff help`). Two commands do all the set-up and checking, each installing the Python packages of requirements.txt first:
+You need the tools of this machine on PATH (ngspice 45 with d_cosim, Yosys with read_slang, Icarus Verilog, OpenVAF, OpenROAD, KLayout, Python 3.11 with pip), OpenROAD-flow-scripts under `$FLOW_HOME` (default /opt/orfs/flow), the IHP SG13G2 PDK under `$PDK_ROOT` (default /opt/pdk), and `signoff`, the project's sign-off command (`signoff help`). Two commands do all the set-up and checking, each installing the Python packages of requirements.txt first:
 
 ```
-make signoff    # synthesise the logic, build the gm/ID tables, draw the core, then signoff run on
+make signoff    # synthesise the logic, compile the model, build the gm/ID tables, draw the core,
+                # then signoff run on
                 # signoff/illa_core.toml and signoff/illa.toml
 make test       # the same build, the RTL self-check in Icarus, then pytest
 ```
 
 The last line that `signoff run` prints is its verdict. Only SIGNOFF PASS is a sign-off. SIGNOFF OPEN means that every failure stands in signoff/pending, and SIGNOFF FAIL or SIGNOFF ERROR means that something is broken. `.ci/run` runs both commands and prints signoff/pending.
 
-To run one bench at one corner while you work, use `signoff sim signoff/illa.toml BENCH --corner typical`. `make signoff` takes about 6 minutes on 8 cores, most of it in signoff/illa.toml and its planted faults.
+To run one bench at one corner while you work, use `signoff sim signoff/illa.toml BENCH --corner typical`. `make signoff` takes about 10 minutes on 8 cores, most of it in the specification rows of signoff/illa.toml.
 
 ## Files
 
@@ -125,8 +143,10 @@ To run one bench at one corner while you work, use `signoff sim signoff/illa.tom
 | circuit/ | the analog blocks and levels, hand-written SPICE |
 | layout/ | the gdstk scripts of the drawn OTA and CMFB, the Wave unit, placement and routing, the Gat.f check and the layout picture |
 | rtl/ | the gain control, its Yosys script and the netlister that turns the mapped cells into a SPICE subcircuit |
-| sizing/ | gm/ID tables from ngspice sweeps (gmid.py), Wave geometry (wave.py), tap centring (taps.py) and the recorded runs (crossings.py, gain_mismatch.py) |
-| benches/ | one ngspice deck a specification row, shared includes, and measure.py for the transient figures |
+| sizing/ | gm/ID tables from ngspice sweeps (gmid.py), Wave geometry (wave.py), tap centring (taps.py) and the recorded runs (crossings.py, gain_mismatch.py, noise_density.py) |
+| benches/ | one ngspice deck a specification row, shared includes, measure.py for the transient figures, the model bench (model.py) and the logic bench (logic.py with its stimulus, checker, d_cosim wrapper and reset test) |
+| model/ | the Verilog-A model (illa_amp.va), its parameter fit (fit.py) and the long-spectrum generator (spectrum.py) |
+| flow/ | the OpenROAD flow script of the gain control, its configuration, constraints, timing script and report reader |
 | signoff/ | illa.toml and illa_core.toml, the locked copies illa.limits.toml and illa_core.limits.toml, and pending |
 | tests/ | pytest tests, the RTL self-check, test inputs in tests/cases/, and the planted faults in tests/faults/ |
-| doc/ | design_review.rst, design_notes.rst, runs/ (recorded runs), plots/gmid.png (sizing/gmid.py), plots/illa_core_layout.png (layout/png.py), and plots/gain_vs_frequency.png, thd_vs_amplitude.png and noise_density.png (doc/plots.py) |
+| doc/ | datasheet.rst with its generated datasheet_results.rst (doc/results.py), design_review.rst, design_notes.rst, runs/ (recorded runs), plots/gmid.png (sizing/gmid.py), plots/illa_core_layout.png (layout/png.py), and plots/gain_vs_frequency.png, thd_vs_amplitude.png and noise_density.png (doc/plots.py) |
