@@ -10,6 +10,7 @@ The files here are the records of runs that are too long or too broad for CI. Ea
 | open_loop_hd3.txt | `make open-loop-hd3` | the Makefile target and benches/openloop_hd3.sp | 2.5 min |
 | model_spectrum.txt, model_spectrum_gain.csv, model_spectrum_distortion.csv | `make model-spectrum` | model/spectrum.py | 40 s (2 at a time) |
 | noise_density.txt | `make noise-density` | sizing/noise_density.py and benches/noise_sweep.sp | 7 s |
+| fault_model_parameter.txt | `make fault-model-record` | the Makefile target | 15 s |
 
 ## Crossings
 
@@ -70,6 +71,10 @@ Note that these figures describe the model, whose distortion comes only from its
 ## Noise density
 
 `make noise-density` writes build/noise_density.toml, which includes signoff/illa.toml and adds benches/noise_sweep.sp as a bench, and runs it at typical. The deck sweeps the input-referred noise of the 12 dB step from 100 Hz to 100 MHz at 10 points a decade, with the 200 ohm source resistors included. The OTA and CMFB come from their extracted layouts, and the record keeps the line in which signoff names the cells taken from schematics.
+
+## Model under the planted segment fault
+
+`make fault-model-record` runs the model bench at typical twice, in this tree and in a copy under build/fault_model with tests/faults/string_segment_length.patch applied, and records the step gains of the transistors and of the model, the model's ideal ratios and its fitted second segment rp2. The fault moves rp2 from 3,199 to 3,996 ohm and the 6 dB step from 6.015 to 5.191 dB, and the model still follows the transistors within 0.003 dB. The copy is made with `git archive` of the last commit, so commit first.
 
 ## Plots
 
