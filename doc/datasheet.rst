@@ -226,7 +226,7 @@ holds:
   vlow and vhigh with a sharp limiter,
 - the OTA's input noise density en and the supply current idd.
 
-The ``model`` bench of signoff/illa.toml (benches/model.py, fit in
+The ``model`` bench of signoff/illa.toml (benches/model_bench.py, fit in
 model/fit.py) fits every parameter at each corner from simulations of the
 blocks at that corner: the string segments and switch resistance from an
 operating point of illa_network, a0, gbw and fp2 from the OTA's open-loop

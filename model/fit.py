@@ -6,7 +6,6 @@ from pathlib import Path
 
 import numpy as np
 
-# The bench helpers sit last on the path, so benches/model.py never hides this package.
 sys.path.append(str(Path(__file__).resolve().parent.parent / "benches"))
 
 import measure  # noqa: E402

@@ -16,7 +16,6 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
-# Append, so that benches/model.py does not hide the model package
 sys.path.append(str(ROOT / "benches"))
 
 import measure  # noqa: E402

@@ -13,7 +13,6 @@ ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 SCRIPT = ROOT / "benches" / "measure.py"
 
-# Append, so that benches/model.py does not hide the model package
 sys.path.append(str(ROOT / "benches"))
 import measure  # noqa: E402
 

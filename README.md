@@ -98,7 +98,7 @@ The drawn core alone (`signoff run signoff/illa_core.toml`) matches its schemati
 
 ## Model
 
-model/illa_amp.va is a Verilog-A model of the whole amplifier with the ports of illa_amp, compiled by OpenVAF. It holds the two tapped strings, the tap switches driven by analog select inputs, a two-pole OTA with finite DC gain and a cubic static error, the output common mode, the swing limits and the input noise density. The `model` bench (benches/model.py, fit in model/fit.py) fits its parameters at each corner from simulations of the blocks at that corner, then runs the transistors and the model in the same testbench and prints model_error_db, the largest difference of the three step gains at 100 kHz. The model carries the long-spectrum runs (`make model-spectrum`), whose results are in doc/runs/model_spectrum.txt and in the datasheet.
+model/illa_amp.va is a Verilog-A model of the whole amplifier with the ports of illa_amp, compiled by OpenVAF. It holds the two tapped strings, the tap switches driven by analog select inputs, a two-pole OTA with finite DC gain and a cubic static error, the output common mode, the swing limits and the input noise density. The `model` bench (benches/model_bench.py, fit in model/fit.py) fits its parameters at each corner from simulations of the blocks at that corner, then runs the transistors and the model in the same testbench and prints model_error_db, the largest difference of the three step gains at 100 kHz. The model carries the long-spectrum runs (`make model-spectrum`), whose results are in doc/runs/model_spectrum.txt and in the datasheet.
 
 ## Gain control
 
