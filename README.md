@@ -134,7 +134,7 @@ make test       # the same build, the RTL self-check in Icarus, then pytest
 
 The last line that `signoff run` prints is its verdict. Only SIGNOFF PASS is a sign-off. SIGNOFF OPEN means that every failure stands in signoff/pending, and SIGNOFF FAIL or SIGNOFF ERROR means that something is broken. `.ci/run` runs both commands and prints signoff/pending.
 
-To run one bench at one corner while you work, use `signoff sim signoff/illa.toml BENCH --corner typical`. `make signoff` takes about 10 minutes on 8 cores, most of it in the specification rows of signoff/illa.toml.
+To run one bench at one corner while you work, use `signoff sim signoff/illa.toml BENCH --corner typical`. `make signoff` takes about 7.5 minutes on 8 cores, most of it in the specification rows of signoff/illa.toml.
 
 ## Files
 
