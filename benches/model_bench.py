@@ -3,7 +3,6 @@
 
 import math
 import os
-import subprocess
 import sys
 from pathlib import Path
 
@@ -145,26 +144,8 @@ def write_spiceinit(folder):
 
 
 def simulate(folder, name, text, outputs):
-    """Run one deck in the bench folder, and fail unless it wrote its outputs."""
-    for output in outputs:
-        (folder / output).unlink(missing_ok=True)
-    deck = folder / f"{name}.sp"
-    deck.write_text(text)
-    progress(f"running {deck.name}")
-    with open(folder / f"{name}.log", "w") as log:
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-    if result.returncode != 0:
-        raise fit.FitError(f"{deck}: ngspice exited with {result.returncode}, see {name}.log")
-    for output in outputs:
-        if not (folder / output).is_file():
-            raise fit.FitError(f"{deck}: wrote no {output}, see {name}.log")
-
-
-def read_point(path, vectors):
-    _, values = fit.read_columns(path, vectors)
-    if len(values[0]) != 1:
-        raise fit.FitError(f"{path}: {len(values[0])} rows, expected one operating point")
-    return [float(value[0]) for value in values]
+    progress(f"running {name}.sp")
+    fit.simulate(folder, name, text, outputs)
 
 
 def read_steps(folder):
@@ -176,13 +157,7 @@ def read_steps(folder):
             raise fit.FitError(f"{step}.txt starts at {frequency[0]:g} Hz, expected 100 kHz")
         gains[step] = 20 * math.log10(magnitude[0])
     frequency, (magnitude,) = fit.read_columns(folder / "gain12.txt", 1, min_rows=2)
-    corner = magnitude[0] / math.sqrt(2)
-    below = [index for index, value in enumerate(magnitude) if value < corner]
-    if not below:
-        raise fit.FitError("the 12 dB step never falls 3 dB")
-    upper = below[0]
-    share = (magnitude[upper - 1] - corner) / (magnitude[upper - 1] - magnitude[upper])
-    bandwidth = frequency[upper - 1] * (frequency[upper] / frequency[upper - 1]) ** share
+    bandwidth = fit.edge_3db(frequency, magnitude)
     _, (density,) = fit.read_columns(folder / "noise.txt", 1)
     return gains, bandwidth, float(density[0])
 
@@ -193,13 +168,13 @@ def fit_blocks(folder, header, netlist):
 
     # Strings and switch
     simulate(folder, "network", NETWORK_DECK.format(header=header, netlist=netlist), ["strings.txt", "switch.txt"])
-    values = read_point(folder / "strings.txt", 12)
+    values = fit.read_point(folder / "strings.txt", 12)
     string_p = fit.segment_resistances(-values[5], values[0:5])
     string_n = fit.segment_resistances(-values[11], values[6:11])
     for index in range(4):
         parameters[f"rp{index + 1}"] = string_p[index]
         parameters[f"rn{index + 1}"] = string_n[index]
-    gate, tap = read_point(folder / "switch.txt", 2)
+    gate, tap = fit.read_point(folder / "switch.txt", 2)
     parameters["ron"] = (gate - tap) / 10e-6
     if not parameters["ron"] > 0:
         raise fit.FitError(f"switch resistance {parameters['ron']:g} ohm is not positive")
@@ -211,7 +186,7 @@ def fit_blocks(folder, header, netlist):
         OPEN_DECK.format(header=header, netlist=netlist, sweep=SWEEP_V),
         ["supply.txt", "openloop.txt", "transfer.txt"],
     )
-    out_p, out_n, vcm, supply_current = read_point(folder / "supply.txt", 4)
+    out_p, out_n, vcm, supply_current = fit.read_point(folder / "supply.txt", 4)
     parameters["dvcm"] = (out_p + out_n) / 2 - vcm
     parameters["idd"] = -supply_current
     frequency, (magnitude, phase) = fit.read_columns(folder / "openloop.txt", 2, min_rows=3)

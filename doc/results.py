@@ -8,6 +8,9 @@ import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from model import fit  # noqa: E402
 
 # Netlist behind each bench's figures
 TRANSISTORS = "OTA and CMFB extracted, bias and network schematic"
@@ -151,18 +154,11 @@ def row_table(rows, values, corners):
 
 
 def read_card(path):
-    """Parameters of an ngspice .model line for illa_amp_va."""
-    fields = Path(path).read_text().split()
-    if len(fields) < 4 or fields[0] != ".model" or fields[2] != "illa_amp_va":
-        raise ResultsError(f"{path}: not an illa_amp_va model card")
-    parameters = {}
-    for field in fields[3:]:
-        key, _, text = field.partition("=")
-        try:
-            parameters[key] = float(text)
-        except ValueError:
-            raise ResultsError(f"{path}: bad parameter {field!r}") from None
-    return parameters
+    """Parameters of a model card that the model bench wrote."""
+    try:
+        return fit.parse_card(Path(path).read_text())
+    except (OSError, fit.FitError) as error:
+        raise ResultsError(f"{path}: {error}") from None
 
 
 def model_table(folder, corners):

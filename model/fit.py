@@ -1,6 +1,8 @@
 """Model parameters from block simulations"""
 
 import math
+import re
+import subprocess
 import sys
 from pathlib import Path
 
@@ -12,6 +14,7 @@ import measure  # noqa: E402
 
 STEPS = ("gain0", "gain6", "gain12")
 SOURCE_OHM = 200.0
+CARD = re.compile(r"^\.model\s+illa_model\s+illa_amp_va\s+(?P<fields>.*\S)\s*$")
 
 
 class FitError(Exception):
@@ -27,6 +30,45 @@ def read_columns(path, vectors, min_rows=1):
     if len(data) < min_rows:
         raise FitError(f"{path}: {len(data)} rows, expected at least {min_rows}")
     return data[:, 0], [data[:, 2 * index + 1] for index in range(vectors)]
+
+
+def read_point(path, vectors):
+    """Values of a one-row wrdata file, as an operating point writes it."""
+    try:
+        return measure.read_point(Path(path).resolve(), vectors)
+    except measure.MeasureError as error:
+        raise FitError(str(error)) from None
+
+
+def simulate(folder, name, text, outputs):
+    """Run one deck in a folder, and fail unless it wrote its outputs."""
+    for output in outputs:
+        (folder / output).unlink(missing_ok=True)
+    deck = folder / f"{name}.sp"
+    deck.write_text(text)
+    log = folder / f"{name}.log"
+    with open(log, "w") as handle:
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
+    if result.returncode != 0:
+        raise FitError(f"ngspice exited with {result.returncode}, see {log}")
+    for output in outputs:
+        if not (folder / output).is_file():
+            raise FitError(f"ngspice wrote no {output}, see {log}")
+
+
+def edge_3db(frequency, magnitude):
+    """The frequency where a gain sweep first falls 3 dB below its first point."""
+    frequency = np.asarray(frequency, dtype=float)
+    magnitude = np.asarray(magnitude, dtype=float)
+    if len(frequency) < 2 or magnitude[0] <= 0:
+        raise FitError("gain sweep too short or dead")
+    corner = magnitude[0] / math.sqrt(2)
+    below = np.flatnonzero(magnitude < corner)
+    if len(below) == 0:
+        raise FitError(f"gain never falls 3 dB below {frequency[-1]:g} Hz")
+    upper = int(below[0])
+    share = (magnitude[upper - 1] - corner) / (magnitude[upper - 1] - magnitude[upper])
+    return float(frequency[upper - 1] * (frequency[upper] / frequency[upper - 1]) ** share)
 
 
 def segment_resistances(current, voltages):
@@ -145,6 +187,28 @@ def worst_error(model_db, transistor_db):
             raise FitError(f"{step}: gain difference is not finite")
     step = max(STEPS, key=lambda name: errors[name])
     return errors[step], step
+
+
+def parse_card(text):
+    """Parameters of a one-line illa_model card for illa_amp_va."""
+    lines = [line for line in text.splitlines() if line.strip()]
+    if len(lines) != 1:
+        raise FitError(f"card has {len(lines)} lines, expected one .model line")
+    match = CARD.match(lines[0])
+    if not match:
+        raise FitError(f"not an illa_model card: {lines[0][:60]!r}")
+    parameters = {}
+    for field in match["fields"].split():
+        name, equals, value = field.partition("=")
+        if not equals:
+            raise FitError(f"card field {field!r} is not name=value")
+        try:
+            parameters[name] = float(value)
+        except ValueError:
+            raise FitError(f"card field {field!r} is not a number") from None
+        if not math.isfinite(parameters[name]):
+            raise FitError(f"card field {field!r} is not finite")
+    return parameters
 
 
 def model_card(parameters, name="illa_model"):

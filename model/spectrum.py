@@ -224,43 +224,20 @@ def measure_file(path, frequency, cycles=CYCLES, samples=SAMPLES):
 
 def bandwidth(frequency, magnitude):
     """Peaking in dB and the -3 dB frequency against the first point of a sweep."""
-    frequency = np.asarray(frequency, dtype=float)
-    magnitude = np.asarray(magnitude, dtype=float)
-    if len(frequency) < 2 or magnitude[0] <= 0:
-        raise SpectrumError("gain sweep too short or dead")
-    corner = magnitude[0] / math.sqrt(2)
-    below = np.flatnonzero(magnitude < corner)
-    if len(below) == 0:
-        raise SpectrumError(f"gain never falls 3 dB below {frequency[-1]:g} Hz")
-    upper = int(below[0])
-    share = (magnitude[upper - 1] - corner) / (magnitude[upper - 1] - magnitude[upper])
-    edge = frequency[upper - 1] * (frequency[upper] / frequency[upper - 1]) ** share
-    return 20 * math.log10(magnitude.max() / magnitude[0]), float(edge)
+    try:
+        edge = fit.edge_3db(frequency, magnitude)
+    except fit.FitError as error:
+        raise SpectrumError(str(error)) from None
+    return 20 * math.log10(max(magnitude) / magnitude[0]), edge
 
 
 # Fitted cards and the worst corner
 
-CARD = re.compile(r"^\.model\s+illa_model\s+illa_amp_va\s+(?P<fields>.*\S)\s*$")
-
-
 def parse_card(text):
-    lines = [line for line in text.splitlines() if line.strip()]
-    if len(lines) != 1:
-        raise SpectrumError(f"card has {len(lines)} lines, expected one .model line")
-    match = CARD.match(lines[0])
-    if not match:
-        raise SpectrumError(f"not an illa_model card: {lines[0][:60]!r}")
-    parameters = {}
-    for field in match["fields"].split():
-        name, equals, value = field.partition("=")
-        if not equals:
-            raise SpectrumError(f"card field {field!r} is not name=value")
-        try:
-            parameters[name] = float(value)
-        except ValueError:
-            raise SpectrumError(f"card field {field!r} is not a number") from None
-        if not math.isfinite(parameters[name]):
-            raise SpectrumError(f"card field {field!r} is not finite")
+    try:
+        parameters = fit.parse_card(text)
+    except fit.FitError as error:
+        raise SpectrumError(str(error)) from None
     missing = [name for name in ("a0", "gbw", "fp2", "rp1", "rp2", "rp3", "rp4", "c3", "vhigh", "vlow")
                if name not in parameters]
     if missing:
@@ -325,16 +302,10 @@ def write_spiceinit(folder):
 def run_deck(folder, text, outputs):
     folder.mkdir(parents=True, exist_ok=True)
     write_spiceinit(folder)
-    for output in outputs:
-        (folder / output).unlink(missing_ok=True)
-    (folder / "run.sp").write_text(text)
-    with open(folder / "run.log", "w") as log:
-        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-    if result.returncode != 0:
-        raise SpectrumError(f"ngspice exited with {result.returncode}, see {folder / 'run.log'}")
-    for output in outputs:
-        if not (folder / output).is_file():
-            raise SpectrumError(f"ngspice wrote no {output}, see {folder / 'run.log'}")
+    try:
+        fit.simulate(folder, "run", text, outputs)
+    except fit.FitError as error:
+        raise SpectrumError(str(error)) from None
 
 
 @dataclass
