@@ -30,13 +30,14 @@ XCN3 tn6 tn0 cap_cmim w=49.97u l=49.97u
 XCN4 tn0 out_p cap_cmim w=28.80u l=28.80u
 
 * tap switches, n-well on the tap so the 0.7 V tap sees no body effect
-* 20u/0.13u gives about 250 ohm at 0.7 V of gate drive
-XSP0 tp0 g0 in_p tp0 sg13_lv_pmos w=20u l=0.13u ng=4
-XSP6 tp6 g6 in_p tp6 sg13_lv_pmos w=20u l=0.13u ng=4
-XSP12 tp12 g12 in_p tp12 sg13_lv_pmos w=20u l=0.13u ng=4
-XSN0 tn0 g0 in_n tn0 sg13_lv_pmos w=20u l=0.13u ng=4
-XSN6 tn6 g6 in_n tn6 sg13_lv_pmos w=20u l=0.13u ng=4
-XSN12 tn12 g12 in_n tn12 sg13_lv_pmos w=20u l=0.13u ng=4
+* 60u/0.13u gives about 170 ohm at 0.7 V of gate drive, so the closed switch adds
+* 3 nV/rtHz at the input at typical
+XSP0 tp0 g0 in_p tp0 sg13_lv_pmos w=60u l=0.13u ng=12
+XSP6 tp6 g6 in_p tp6 sg13_lv_pmos w=60u l=0.13u ng=12
+XSP12 tp12 g12 in_p tp12 sg13_lv_pmos w=60u l=0.13u ng=12
+XSN0 tn0 g0 in_n tn0 sg13_lv_pmos w=60u l=0.13u ng=12
+XSN6 tn6 g6 in_n tn6 sg13_lv_pmos w=60u l=0.13u ng=12
+XSN12 tn12 g12 in_n tn12 sg13_lv_pmos w=60u l=0.13u ng=12
 
 * switch drivers, a high select pulls its gates to vss
 XD0N g0 sel0 vss vss sg13_lv_nmos w=1u l=0.13u

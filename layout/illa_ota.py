@@ -39,6 +39,7 @@ def roles(devices):
         zero = {net[n]["minus"] for n in found[f"cap{index}"]}
         found[f"zero{index}"] = [n for n in devices if kind[n] == "rppd" and zero & set(net[n].values())]
     taken = {n for names in found.values() for n in names}
+    found["bias_r"] = [n for n in devices if kind[n] == "rppd" and n not in taken]
     found["bias_n"] = [n for n in nmos if n not in taken]
     found["bias_p"] = [n for n in pmos if n not in taken]
     return found
@@ -71,7 +72,7 @@ def build(source, out):
     # routing channel, one track a net
     channel = y
     order = ["vss", "tail", "in_p", "in_n", "f1n", "f1p", "o1n", "o1p", "ibias", "vbn", "vbp", "vbc", "vcmfb",
-             "xbc", "vbo", "zp", "zn", "out_p", "out_n", "vdd"]
+             "vbcr", "vbo", "zp", "zn", "out_p", "out_n", "vdd"]
     nets = {n for device in devices.values() for n in terminals(device).values()}
     y = channel + len(nets) * 1.0 + ROW_GAP
 
@@ -80,8 +81,10 @@ def build(source, out):
     right = role["cascode1"] + role["fold1"] + role["load1"]
     x0, well_bottom, x1, well_top = floor.well_row(left + role["bias_p"] + right, y)
 
-    # Miller capacitors and zero resistors at both ends
-    floor.outward(role["cap0"] + role["zero0"], role["cap1"] + role["zero1"], x0, x1, well_bottom, CAP_GAP)
+    # Miller capacitors and zero resistors at both ends, the cascode bias resistor split beyond them
+    split = len(role["bias_r"]) // 2
+    floor.outward(role["cap0"] + role["zero0"] + role["bias_r"][:split],
+                  role["cap1"] + role["zero1"] + role["bias_r"][split:], x0, x1, well_bottom, CAP_GAP)
 
     check_placed(block, devices)
     finish(block, ports, channel, order, out)

@@ -198,10 +198,11 @@ def tie_strip(block, name, left, right, y, kind, net):
 
 
 def centroid(count):
-    """Rows of A and B units in common centroid (AB over BA, ABBA over BAAB), a dummy at each end."""
+    """Rows of A and B units in common centroid (AB over BA, ABAB over BABA), a dummy at each end.
+    The rows mirror A onto B about the axis, so both sides also see the same neighbours."""
     if count % 2:
         raise ValueError("the pair needs an even count of units a side")
-    first = "AB" if count == 2 else "".join("ABBA"[k % 4] for k in range(count))
+    first = "AB" * (count // 2)
     second = first.translate(str.maketrans("AB", "BA"))
     return ["D" + first + "D", "D" + second + "D"]
 
