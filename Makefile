@@ -55,7 +55,7 @@ clean:
 	rm -rf build
 
 # Runs recorded outside CI
-.PHONY: crossings gain-mismatch outcm-mismatch open-loop-hd3 fault-model-record model-spectrum noise-density plots
+.PHONY: crossings gain-mismatch outcm-mismatch open-loop-hd3 fault-model-record model-spectrum noise-density noise-contributions plots
 JOBS ?= 4
 
 # Run each block's shortest benches at the crossings of the ranges
@@ -133,6 +133,13 @@ noise-density: layout
 	printf 'include = "signoff/illa.toml"\n\n[[bench]]\nname = "noise_sweep"\ndeck = "benches/noise_sweep.sp"\n' > build/noise_density.toml
 	signoff validate build/noise_density.toml
 	$(PYTHON) sizing/noise_density.py --config build/noise_density.toml
+
+# Record the input noise contributions by device at 1 MHz
+noise-contributions: layout
+	mkdir -p build
+	printf 'include = "signoff/illa.toml"\n\n[[bench]]\nname = "noise_contrib"\ndeck = "benches/noise_contrib.sp"\n' > build/noise_contrib.toml
+	signoff validate build/noise_contrib.toml
+	$(PYTHON) sizing/noise_contrib.py --config build/noise_contrib.toml
 
 # Datasheet plots from the records in doc/runs
 plots:
