@@ -1,15 +1,24 @@
 # ILLA build and sign-off
 
-PYTHON ?= python3
+# Python steps run in the project's own virtual environment
+# PATH puts it first, so the python3 that signoff's benches call is the same one.
+SYSTEM_PYTHON ?= python3
+VENV = build/venv
+PYTHON = $(VENV)/bin/python
+export PATH := $(abspath $(VENV))/bin:$(PATH)
 PDK_ROOT ?= /opt/pdk
 STDCELL_SPICE = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 .PHONY: all deps rtl sizing model logic-check test signoff clean
 
-all: rtl sizing model
+all: deps rtl sizing model
 
-deps:
-	$(PYTHON) -m pip install --quiet --no-cache-dir --root-user-action=ignore -r requirements.txt
+deps: $(VENV)/installed
+
+$(VENV)/installed: requirements.txt
+	$(SYSTEM_PYTHON) -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check -r requirements.txt
+	touch $@
 
 # gain control as kit standard cells
 rtl: build/rtl/illa_gainctl.spice build/rtl/illa_gainctl_mapped.v

@@ -451,3 +451,102 @@ Fix
    None in the model. The datasheet states that the model's long-spectrum
    distortion figures are optimistic by 0.8 to 8 dB at 1 MHz, and the thd row
    on the transistors stays the figure that is held to the limit.
+
+Noise margin at 12 dB
+---------------------
+
+Symptom
+   The input noise at the 12 dB step was 19.0 nV/rtHz at typical against the
+   specification's 20, and 22.6 nV/rtHz at slow_hot on the extracted core.
+   The strings and the source set a floor of about 14.1 nV/rtHz at typical,
+   so the OTA and the tap switches had to carry most of any cut.
+
+Cause
+   A .noise run that lists every device's sources (``make
+   noise-contributions``, sizing/noise_contrib.py) split the 19.0 nV/rtHz at
+   the input at typical into the strings (13.8), the four folding sources
+   (8.8, of which 5.3 was flicker), the four pair units (6.8), the closed
+   12 dB tap switches (5.2, about 520 ohm each rather than the 250 ohm
+   assumed), the sinks (3.6) and the source (2.6). The folding sources ran
+   at gm3/gm1 = 0.70 with only 43 mV of Vds above Vdsat at slow_cold, because
+   the triode cascode bias lowered f1n by 130 mV from hot to cold.
+
+Fix
+   The changes were compared one at a time with the same run, on the
+   schematic, at typical (and at slow_hot for the last ones):
+
+   =====================================================  ========  =========
+   Change (cumulative)                                    typical   slow_hot
+   =====================================================  ========  =========
+   As built before                                        19.00     22.63
+   Tap switches 60u/0.13u instead of 20u                  18.53
+   Tail of ten units, three folding sources a side        17.71
+   Pair of three units a side                             16.94
+   Folding sources at L = 2u (four times the area)        16.66     19.54
+   Resistor cascode bias, folding current 136 uA a side   16.40     19.18
+   Pair of four units a side, Cc 2.4 pF                   16.09     18.76
+   Folding sources back to 165 uA a side                  16.30     19.05
+   Trimmed sinks 8.8u wide                                16.33     19.09
+   =====================================================  ========  =========
+
+   The pair's gm rose 1.6 times at 1.65 times its current, so both its own
+   white noise and the folding sources' share fell, while the folding
+   sources' flicker fell with their area. The cascode gate is now one bias
+   unit into 64 um of rppd. That voltage rises with temperature as the
+   cascodes' Vgs falls, so f1n holds 0.69 to 0.74 V over the corners and
+   the folding sources keep 97 to 239 mV above Vdsat. At the OTA input the
+   OTA and switches now give 6.1 nV/rtHz white and 2.7 nV/rtHz flicker at
+   typical: more white and less flicker than the budget of 5.5 and 4.3, and
+   less in total. Power rose from 1.29 to 1.60 mW at typical (extracted
+   core). The record is doc/runs/noise_contributions.txt.
+
+Outputs held at the supply at fast_cold
+---------------------------------------
+
+Symptom
+   With the folding sources at 136 uA a side over a 111 uA pair, the 0 dB
+   step's operating point at fast_cold settled with both outputs at 1.31 V,
+   the first-stage outputs at 0.14 V and vcmfb at 0 V (outcm 614 mV, gain0
+   -54 dB, no loop crossover).
+
+Cause
+   With the outputs high the taps lift the input common mode to 1.0 V, the
+   tail's Vds grows and the pair takes all of the folding current. The
+   cascodes then carry nothing, the fixed sinks pull the first-stage outputs
+   low and the second stage stays off. The CMFB can only shut the trimmed
+   sinks, which does not help.
+
+Fix
+   The folding sources went back to 44u/2u, 165 uA a side, about 50 uA over
+   the pair's current even when the tail runs high. That state no longer
+   solves at any corner.
+
+Output common mode after the larger folded current
+--------------------------------------------------
+
+Symptom
+   With 53 uA in each cascode the output common mode sat up to 9.3 mV from
+   vcm (fs_hot_low) against the project's 10 mV row.
+
+Cause
+   The CMFB diode's Vgs at the larger trimmed current rose to 0.53 V while
+   the OTA's first-stage outputs sit at the second stage's Vgs, 0.42 V. The
+   replica sinks then ran at 114 mV more Vds than the OTA's and carried 2%
+   more current, which the error pair had to balance.
+
+Fix
+   The trimmed sinks of the OTA and the CMFB diodes are 8.8u/3u, so the
+   diode voltage stays near the second stage's Vgs. The error is now 1.3 to
+   2.3 mV.
+
+Mirror test of a four-unit pair
+-------------------------------
+
+Symptom
+   tests/test_layout_blocks.py failed on the CMFB once its pair had four
+   units a side: the ABBA over BAAB rows are common-centroid, but mirror A
+   onto A about the axis.
+
+Fix
+   The pair rows are ABAB over BABA. They stay common-centroid and mirror A
+   onto B, as the two-unit rows did, so each side sees the same neighbours.

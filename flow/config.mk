@@ -23,6 +23,11 @@ export CORE_AREA = 20.16 22.68 120.48 124.74
 export PLACE_DENSITY = 0.6
 
 # Clock tree
+# Timing is repaired after the tree by flow/post_cts.tcl, which reads the SDC again under ILLA_SDC
+# because SDC_FILE is unset by then.
+export SKIP_CTS_REPAIR_TIMING = 1
+export POST_CTS_TCL = $(FLOW_ROOT)/flow/post_cts.tcl
+export ILLA_SDC = $(FLOW_ROOT)/flow/constraint.sdc
 # Liberty's fanout limit of 8 holds on the clock too.
 export CTS_CLUSTER_SIZE = 8
 export CTS_BUF_DISTANCE = 100

@@ -1,5 +1,7 @@
 # ILLA gain control constraints
 
+source /opt/signoff/sdc.tcl
+
 # Clock at 50 MHz
 create_clock -name clk -period 20 [get_ports clk]
 set_clock_uncertainty -setup 0.2 [get_clocks clk]
@@ -11,14 +13,26 @@ set select_outputs [get_ports {sel[*]}]
 # Drive the inputs
 set_driving_cell -lib_cell sg13g2_buf_4 -pin X [all_inputs]
 
-# gain and rst_n are asynchronous and enter through two-flop synchronisers. Half a period
-# bounds the wire to the first stage, and their hold checks are cut because any arrival is legal.
-set_input_delay -max 10 -clock clk $async_inputs
-set_input_delay -min 0 -clock clk $async_inputs
-set_false_path -hold -from $async_inputs
-
 # Load the tap switch drivers
 # Each select sees about 5 fF of driver gate and 15 fF of wire. The drivers get the second half of the period.
 set_load 0.02 $select_outputs
-set_output_delay -max 10 -clock clk $select_outputs
-set_output_delay -min 0 -clock clk $select_outputs
+
+# Derate cells and nets by 5%, early and late
+set_timing_derate -early 0.95 -cell_delay
+set_timing_derate -early 0.95 -net_delay
+set_timing_derate -late 1.05 -cell_delay
+set_timing_derate -late 1.05 -net_delay
+
+# Count port budgets from the mean clock arrival at the registers
+# Before the tree this is the clock itself; once the tree is built it adds the register nearest the mean.
+set outside [at_mean_arrival clk]
+
+# gain and rst_n are asynchronous and enter through two-flop synchronisers. Half a period
+# bounds the wire to the first stage, and their hold checks are cut because any arrival is legal.
+set_input_delay {*}$outside -max 10 $async_inputs
+set_input_delay {*}$outside -min 0 $async_inputs
+set_false_path -hold -from $async_inputs
+
+# Give the drivers the second half of the period
+set_output_delay {*}$outside -max 10 $select_outputs
+set_output_delay {*}$outside -min 0 $select_outputs

@@ -27,7 +27,7 @@ run_logged() {
 }
 
 # Start from an empty run folder
-rm -rf "$work/orfs" "$work/platform" "$work/drc" "$work"/{orfs,sta_slow,sta_fast,drc}.log
+rm -rf "$work/orfs" "$work/platform" "$work/drc" "$work"/{orfs,sta_slow,sta_fast,drc}.log "$work"/*_rc.spef
 mkdir -p "$work/platform"
 
 # Copy the platform's tracks and routing adjustment
@@ -64,16 +64,24 @@ for file in "$results/6_final.odb" "$results/6_final.spef" "$results/6_final.gds
     fi
 done
 
-# Time each corner alone on the extracted parasitics
+# Time each corner alone, on its own RC corner
+# The flow extracts nominal RC. The slow corner is timed with R and C 11% above it and the fast
+# corner 11% below it, by scaling the SPEF's units.
 for corner in slow fast; do
     case $corner in
-        slow) liberty=$platform_dir/lib/sg13g2_stdcell_slow_1p08V_125C.lib ;;
-        fast) liberty=$platform_dir/lib/sg13g2_stdcell_fast_1p32V_m40C.lib ;;
+        slow) liberty=$platform_dir/lib/sg13g2_stdcell_slow_1p08V_125C.lib rc=1.11 ;;
+        fast) liberty=$platform_dir/lib/sg13g2_stdcell_fast_1p32V_m40C.lib rc=0.89 ;;
     esac
-    say "timing at the $corner corner, log in $work/sta_$corner.log"
+    spef=$work/${corner}_rc.spef
+    sed -E "s/^\*C_UNIT 1 PF\$/*C_UNIT $rc PF/; s/^\*R_UNIT 1 OHM\$/*R_UNIT $rc OHM/" "$results/6_final.spef" >"$spef"
+    if [ "$(grep -c -E "^\*(C_UNIT $rc PF|R_UNIT $rc OHM)\$" "$spef")" -ne 2 ]; then
+        say "the SPEF's units are not 1 PF and 1 OHM, so its RC corner can't be set"
+        exit 1
+    fi
+    say "timing at the $corner corner with RC times $rc, log in $work/sta_$corner.log"
     run_logged "$work/sta_$corner.log" \
         env STA_ODB="$results/6_final.odb" STA_LIBERTY="$liberty" \
-        STA_SDC="$root/flow/constraint.sdc" STA_SPEF="$results/6_final.spef" \
+        STA_SDC="$root/flow/constraint.sdc" STA_SPEF="$spef" \
         openroad -no_init -no_splash -threads $cores -exit "$root/flow/sta.tcl"
 done
 
@@ -83,7 +91,7 @@ done
 say "KLayout DRC of the final GDS, log in $work/drc.log"
 status=0
 python3 "$drc_dir/run_drc.py" --path="$results/6_final.gds" --topcell=illa_gainctl \
-    --run_dir="$work/drc" --mp=$cores --no_density >"$work/drc.log" 2>&1 || status=$?
+    --run_dir="$work/drc" --mp=1 --density_thr=1 --no_density >"$work/drc.log" 2>&1 || status=$?
 if [ $status -gt 1 ] || ! grep -q 'Total DRC Run time' "$work/drc.log"; then
     say "KLayout DRC failed, see $work/drc.log"
     tail -n 30 "$work/drc.log" >&2

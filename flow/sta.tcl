@@ -3,18 +3,13 @@
 # Load one corner
 read_db $::env(STA_ODB)
 read_liberty $::env(STA_LIBERTY)
+set ::clock_tree_built 1
 read_sdc $::env(STA_SDC)
 set_propagated_clock [all_clocks]
 
 # Read the routed parasitics
 # The SPEF is read after the SDC, because a load set later is timed wrongly until the SPEF is read again.
 read_spef $::env(STA_SPEF)
-
-# Derate cells and nets by 5%
-set_timing_derate -late 1.05 -cell_delay
-set_timing_derate -late 1.05 -net_delay
-set_timing_derate -early 0.95 -cell_delay
-set_timing_derate -early 0.95 -net_delay
 
 # Check the constraints
 check_setup -verbose

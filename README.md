@@ -123,7 +123,7 @@ Runs outside CI are recorded in doc/runs/: the crossings of the specification's 
 
 ## Set-up
 
-You need the tools of this machine on PATH (ngspice 45 with d_cosim, Yosys with read_slang, Icarus Verilog, OpenVAF, OpenROAD, KLayout, Python 3.11 with pip), OpenROAD-flow-scripts under `$FLOW_HOME` (default /opt/orfs/flow), the IHP SG13G2 PDK under `$PDK_ROOT` (default /opt/pdk), and `signoff`, the project's sign-off command (`signoff help`). Two commands do all the set-up and checking, each installing the Python packages of requirements.txt first:
+You need the tools of this machine on PATH (ngspice 45 with d_cosim, Yosys with read_slang, Icarus Verilog, OpenVAF, OpenROAD, KLayout, and Python 3.11 or newer with its venv module; the project was checked with 3.11.7), OpenROAD-flow-scripts under `$FLOW_HOME` (default /opt/orfs/flow), the IHP SG13G2 PDK under `$PDK_ROOT` (default /opt/pdk), and `signoff`, the project's sign-off command (`signoff help`). Two commands do all the set-up and checking. Each first makes the project's own Python virtual environment in build/venv and installs the packages of requirements.txt into it, so they also work where the system Python refuses `pip install`. Every Python step of the Makefile, and the `python3` that signoff's benches call, runs in that environment:
 
 ```
 make signoff    # synthesise the logic, compile the model, build the gm/ID tables, draw the core,
@@ -144,7 +144,7 @@ To run one bench at one corner while you work, use `signoff sim signoff/illa.tom
 | layout/ | the gdstk scripts of the drawn OTA and CMFB, the Wave unit, placement and routing, the Gat.f check and the layout picture |
 | rtl/ | the gain control, its Yosys script and the netlister that turns the mapped cells into a SPICE subcircuit |
 | sizing/ | gm/ID tables from ngspice sweeps (gmid.py), Wave geometry (wave.py), tap centring (taps.py) and the recorded runs (crossings.py, gain_mismatch.py, noise_density.py) |
-| benches/ | one ngspice deck a specification row, shared includes, measure.py for the transient figures, the model bench (model.py) and the logic bench (logic.py with its stimulus, checker, d_cosim wrapper and reset test) |
+| benches/ | one ngspice deck a specification row, shared includes, measure.py for the transient figures, the model bench (model_bench.py) and the logic bench (logic.py with its stimulus, checker, d_cosim wrapper and reset test) |
 | model/ | the Verilog-A model (illa_amp.va), its parameter fit (fit.py) and the long-spectrum generator (spectrum.py) |
 | flow/ | the OpenROAD flow script of the gain control, its configuration, constraints, timing script and report reader |
 | signoff/ | illa.toml and illa_core.toml, the locked copies illa.limits.toml and illa_core.limits.toml, and pending |
