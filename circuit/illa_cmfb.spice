@@ -3,12 +3,12 @@
 .subckt illa_cmfb vdd vss out_p out_n vcm ibias vbp vbc vbn vcmfb
 
 * output average, 150k a side
-* The shunts hold the average's gain above the common-mode crossover against the error
-* pair's gate capacitance.
+* The 1.35 pF shunts keep the average's high-frequency ratio close to one against the error
+* pair's gate capacitance, so the common-mode response to vcm peaks by under 1 dB.
 XRA out_p avg vss rppd w=0.5u l=35.36385135u b=7
 XRB out_n avg vss rppd w=0.5u l=35.36385135u b=7
-XCA out_p avg cap_cmim w=20u l=20u
-XCB out_n avg cap_cmim w=20u l=20u
+XCA out_p avg cap_cmim w=30u l=30u
+XCB out_n avg cap_cmim w=30u l=30u
 
 * replica of one side of the OTA's folded first stage
 * The tail copies the OTA tail's ten Wave units on the same gate, the pair copies the OTA's
