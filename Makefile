@@ -49,7 +49,8 @@ test: deps all logic-check
 	$(PYTHON) -m pytest tests
 
 signoff: deps all layout
-	signoff run signoff/illa_core.toml; core=$$?; signoff run signoff/illa.toml; amp=$$?; test $$core -eq 0 -a $$amp -eq 0
+	signoff run signoff/illa_core.toml; core=$$?; signoff run signoff/illa_blocks.toml; blocks=$$?; \
+	  signoff run signoff/illa.toml; amp=$$?; test $$core -eq 0 -a $$blocks -eq 0 -a $$amp -eq 0
 
 clean:
 	rm -rf build
@@ -66,18 +67,21 @@ crossings:
 gain-mismatch:
 	$(PYTHON) sizing/gain_mismatch.py
 
-# drawn core
+# drawn blocks
 LAYOUT_SOURCES = layout/place.py layout/parts.py layout/route.py layout/wave.py layout/pcells.py layout/netlist.py layout/rules.py sizing/wave.py
 
 .PHONY: layout layout-png
 
-layout: deps build/gds/illa_ota.gds build/gds/illa_cmfb.gds
+layout: deps build/gds/illa_ota.gds build/gds/illa_cmfb.gds build/gds/illa_bias.gds
 
 build/gds/illa_ota.gds: circuit/illa_ota.spice layout/illa_ota.py $(LAYOUT_SOURCES)
 	$(PYTHON) layout/illa_ota.py --out $@
 
 build/gds/illa_cmfb.gds: circuit/illa_cmfb.spice layout/illa_cmfb.py $(LAYOUT_SOURCES)
 	$(PYTHON) layout/illa_cmfb.py --out $@
+
+build/gds/illa_bias.gds: circuit/illa_bias.spice layout/illa_bias.py $(LAYOUT_SOURCES)
+	$(PYTHON) layout/illa_bias.py --out $@
 
 layout-png: layout
 	$(PYTHON) layout/png.py build/gds/illa_ota.gds build/gds/illa_cmfb.gds doc/plots/illa_core_layout.png

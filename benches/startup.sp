@@ -28,11 +28,13 @@ xamp vdd 0 inp inn outp outn vcm sel0 sel6 sel12 illa_amp
 .control
 * Expected final values: the bias current of the running operating point, and vcm for
 * the output common mode. The measurement refuses a run that ends away from them.
+* The bias current is read as the drop across the bias resistor (rtop), because the
+* extracted blocks' devices are renumbered and can't be probed by name.
 * The sources are plain DC levels while the point is solved and become ramps only
 * for the transient, because source stepping fails on PWL sources at some corners and
 * the point then falls back to their 0 V start.
 op
-let ibias_op = @n.xamp.xbias.xmo1.nsg13_lv_pmos[ids]
+let ibias_op = v(xamp.xbias.rtop)
 let vcm_op = v(vcm)
 wrdata startup_expected.txt ibias_op vcm_op
 
@@ -42,14 +44,12 @@ alter @vcm[pwl] = [ 0 0 $&tramp 0.7 ]
 alter @vsp[pwl] = [ 0 0 $&tramp 0.7 ]
 alter @vsn[pwl] = [ 0 0 $&tramp 0.7 ]
 
-* sense the bias current into the OTA tail diode and the output common mode
-* The probe sits on one of the bias block's two output units, because the drawn OTA's
-* extracted devices carry other names.
-save vdd vcm outp outn @n.xamp.xbias.xmo1.nsg13_lv_pmos[ids]
+* sense the bias current and the output common mode
+save vdd vcm outp outn v(xamp.xbias.rtop)
 let tstop = $&tramp + 30e-6
 let tmax = ($&tramp + 30e-6)/3000
 tran $&tmax $&tstop 0 $&tmax uic
-let ibias = @n.xamp.xbias.xmo1.nsg13_lv_pmos[ids]
+let ibias = v(xamp.xbias.rtop)
 let vocm = (v(outp)+v(outn))/2
 wrdata startup.txt v(vdd) ibias vocm
 

@@ -16,7 +16,10 @@ XMN2C vbp vbn rtop vss sg13_lv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd
 XMN2D vbp vbn rtop vss sg13_lv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; copy 4 of 4
 
 * Set the current
-XR1 rtop vss vss rppd w=1u l=37.4u ; 9.7 kohm gives 10 uA per unit at typical
+* Two straight stripes in series, joined at their upper heads (rmid). The pair with its extra
+* heads gives the 9.7 kohm of one 37.4u stripe within 0.01%.
+XR1A rtop rmid vss rppd w=1u l=18.565u ; 9.7 kohm in all gives 10 uA per unit at typical
+XR1B vss rmid vss rppd w=1u l=18.565u ; second stripe
 
 * Start-up
 * The pull-up gate sits on vbn rather than vss, so its current falls to under 0.5 uA once the core runs.
@@ -27,9 +30,5 @@ XMS3 vbp kick vss vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u p
 * Current output into the OTA's tail diode, which also biases the CMFB tail
 XMO1 ibias_ota vbp vdd vdd sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; unit 1 of 2 for the OTA, 10 uA
 XMO2 ibias_ota vbp vdd vdd sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; unit 2 of 2 for the OTA, 10 uA
-
-* Wire loads
-XCW1 vbp vss cparasitic c=30f ; routed to the OTA sink reference
-XCW2 ibias_ota vss cparasitic c=20f
 
 .ends illa_bias

@@ -93,16 +93,22 @@ class Floor:
         device = self.devices[name]
         self.block.place(name, self.part(name), snap(x), snap(y), terminals(device), mirror=mirror)
 
-    def row(self, names, y, gap=GAP, mirror_right=True):
-        """Place the named devices left to right, centred on x = 0, the right half mirrored. Returns the top."""
-        made = [self.part(name) for name in names]
-        total = sum(width(part) for part in made) + gap * (len(made) - 1)
+    def row(self, names, y, gap=GAP, mirror_right=True, dummy=None):
+        """Place the named devices left to right, centred on x = 0, the right half mirrored, with a dummy of the
+        first device's part at each end when dummy gives the dummies' nets. Returns the top."""
+        made = [(name, self.part(name)) for name in names]
+        if dummy is not None:
+            made = [(None, made[0][1])] + made + [(None, made[0][1])]
+        total = sum(width(part) for _, part in made) + gap * (len(made) - 1)
         x = -total / 2
         top = y
-        for name, part in zip(names, made):
+        for name, part in made:
             centre = x + width(part) / 2
             mirror = mirror_right and part.kind not in ("wave", "cmim") and centre > 0.01
-            self.put(name, x, y, mirror)
+            if name is None:
+                self.block.place(f"dummy_{len(self.block.placed)}", part, snap(x), snap(y), dict(dummy), mirror=mirror)
+            else:
+                self.put(name, x, y, mirror)
             top = max(top, y + height(part))
             x += width(part) + gap
         return top
@@ -179,15 +185,33 @@ class Floor:
             edge = max(edge, x)
         return edge, top
 
-    def well_row(self, names, y, net="vdd"):
-        """PMOS devices as a mirrored row in one n-well with a tie strip above. Returns the row's box."""
-        top = self.row(names, y + 1.0)
-        placed = [one for one in self.block.placed if one.name in names]
+    def well_row(self, names, y, net="vdd", dummy=None, beside=()):
+        """PMOS devices as a mirrored row in one n-well with a tie strip above, dummies at the ends as in row,
+        and the devices beside placed on to the right in the same well. Returns the row's box."""
+        start = len(self.block.placed)
+        top = self.row(names, y + 1.0, dummy=dummy)
+        x = max(one.box[2] for one in self.block.placed[start:])
+        for name in beside:
+            part = self.part(name)
+            self.put(name, x + GAP, y + 1.0)
+            top = max(top, y + 1.0 + height(part))
+            x += GAP + width(part)
+        placed = self.block.placed[start:]
         left = min(one.box[0] for one in placed) - 0.6
         right = max(one.box[2] for one in placed) + 0.6
         tie_top = tie_strip(self.block, f"ntap_{names[0]}", left + 0.4, right - 0.4, top + 0.6, "n", net)
         self.block.cell.add(gdstk.rectangle((snap(left), snap(y + 0.8)), (snap(right), snap(tie_top + 0.4)), **r.NWELL))
         return left, y, right, tie_top + 0.4
+
+    def tied_row(self, names, y, dummy=None, tie="vss"):
+        """NMOS devices as a mirrored row centred on x = 0 over a substrate tie strip, dummies at the ends as in row.
+        Returns the row's half width and its top."""
+        start = len(self.block.placed)
+        top = self.row(names, y + TIE_RISE, dummy=dummy)
+        placed = self.block.placed[start:]
+        left, right = min(one.box[0] for one in placed), max(one.box[2] for one in placed)
+        tie_strip(self.block, f"tie_{names[0]}", left, right, y, "p", tie)
+        return max(-left, right), top
 
 
 def tie_strip(block, name, left, right, y, kind, net):
@@ -212,9 +236,9 @@ def check_placed(block, devices):
         raise ValueError(f"no place for {sorted(unplaced)}")
 
 
-def finish(block, ports, channel, order, out):
-    """Route every net in the channel, label the ports on their tracks and write the GDS."""
-    tracks, spans = block.route(channel, order=order)
+def finish(block, ports, channel, order, out, local=()):
+    """Route every net but the local ones in the channel, label the ports on their tracks and write the GDS."""
+    tracks, spans = block.route(channel, order=order, local=local)
     for port in ports:
         if port not in spans:
             raise ValueError(f"port {port} reaches no pin")

@@ -76,9 +76,10 @@ class Block:
         boxes = [one.box for one in self.placed]
         return (min(b[0] for b in boxes), min(b[1] for b in boxes), max(b[2] for b in boxes), max(b[3] for b in boxes))
 
-    def route(self, channel_y, order=None, prefer=None):
-        """Route every net through one Metal4 track in a channel starting at channel_y. Returns the tracks."""
-        pins = [pin for one in self.placed for pin in one.pins()]
+    def route(self, channel_y, order=None, prefer=None, local=()):
+        """Route every net but the local ones, which the caller joins in place, through one Metal4 track
+        in a channel starting at channel_y. Returns the tracks."""
+        pins = [pin for one in self.placed for pin in one.pins() if pin.net not in local]
         nets = {}
         for pin in pins:
             nets.setdefault(pin.net, []).append(pin)

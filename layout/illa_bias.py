@@ -1,0 +1,108 @@
+# ILLA bias layout
+
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from layout import netlist, place  # noqa: E402
+from layout import rules as r  # noqa: E402
+from layout.parts import rect  # noqa: E402
+from layout.place import DUMMY, ROW_GAP, Builder, Floor, check_placed, finish, terminals  # noqa: E402
+from layout.route import Block  # noqa: E402
+
+PMOS_DUMMY = {"d": "vdd", "g": "vdd", "s": "vdd", "b": "vdd"}
+RESISTOR_GAP = 1.0
+STRIPE_GAP = 1.0
+
+
+def same_size(one, other):
+    return one.model == other.model and all(one.params[key] == other.params[key] for key in ("w", "l"))
+
+
+def roles(devices):
+    """Sort the devices into their places by what they connect to."""
+    net = {name: terminals(device) for name, device in devices.items()}
+    kind = {name: device.model for name, device in devices.items()}
+    nmos = [name for name in devices if kind[name] == "sg13_lv_nmos"]
+    pmos = [name for name in devices if kind[name] == "sg13_lv_pmos"]
+    found = {"diode_n": [n for n in nmos if net[n]["d"] == net[n]["g"] and net[n]["s"] == "vss"]}
+    if len(found["diode_n"]) != 1:
+        raise ValueError(f"expected one NMOS diode, found {found['diode_n']}")
+    diode = found["diode_n"][0]
+    gate = net[diode]["g"]
+    found["k_units"] = [n for n in nmos if net[n]["g"] == gate and net[n]["s"] != "vss"]
+    if any(not same_size(devices[n], devices[diode]) for n in found["k_units"]):
+        raise ValueError("the K units differ in size from their diode")
+
+    # PMOS mirror: the diode on vbp, its copy into the NMOS diode, then the outputs
+    mirror = [n for n in pmos if net[n]["g"] == "vbp"]
+    found["diode_p"] = [n for n in mirror if net[n]["d"] == "vbp"]
+    found["feed_p"] = [n for n in mirror if net[n]["d"] == gate]
+    found["outputs"] = [n for n in mirror if n not in found["diode_p"] + found["feed_p"]]
+    found["resistor"] = [n for n in devices if kind[n] == "rppd"]
+    taken = {n for names in found.values() for n in names}
+    found["startup_n"] = [n for n in nmos if n not in taken and n != diode]
+    found["startup_p"] = [n for n in pmos if n not in taken]
+    return found
+
+
+def joints(block, devices, stripes, ports):
+    """Join the stripes' upper heads on Metal2 where they share an inner net. Returns the nets so joined."""
+    if len(stripes) < 2:
+        return []
+    shared = set.intersection(*(set(terminals(devices[name]).values()) for name in stripes))
+    local = sorted(shared - {"vss"} - set(ports))
+    placed = {one.name: one for one in block.placed}
+    heads = [pin.rect for name in stripes for pin in placed[name].pins() if pin.net in local]
+    if len(local) != 1 or len(heads) != len(stripes) or len({head[1] for head in heads}) != 1:
+        raise ValueError("the stripes must share one inner net at heads of one height")
+    rect(block.cell, (min(h[0] for h in heads), heads[0][1], max(h[2] for h in heads), heads[0][3]), r.M2)
+    return local
+
+
+def build(source, out):
+    ports, listed = netlist.read(source, "illa_bias")
+    devices = {device.name: device for device in listed if device.model != "cparasitic"}
+    block = Block("illa_bias")
+    floor = Floor(block, Builder("bias"), devices)
+    role = roles(devices)
+    if len(role["k_units"]) % 2 or len(role["outputs"]) % 2:
+        raise ValueError("the K units and the outputs must split evenly about the axis")
+
+    # K units about their diode in one row with dummies; start-up NMOS beside it
+    half = len(role["k_units"]) // 2
+    k_row = role["k_units"][:half] + role["diode_n"] + role["k_units"][half:]
+    y = 0.0
+    inner, top = floor.tied_row(k_row, y, dummy=DUMMY)
+    _, side_top = floor.flanks([], role["startup_n"], inner, y)
+
+    # resistor stripes on the other side, joined at their upper heads
+    stripes = role["resistor"]
+    floor.outward(stripes, [], -inner - RESISTOR_GAP, 0.0, y, STRIPE_GAP)
+    local = joints(block, devices, stripes, ports)
+    y = max(top, side_top) + ROW_GAP
+
+    # routing channel, one track a net
+    channel = y
+    order = ["vss", "rtop", "vbn", "kick", "vbp", "ibias_ota", "vdd"]
+    nets = {n for device in devices.values() for n in terminals(device).values()} - set(local)
+    y = channel + len(nets) * 1.0 + ROW_GAP
+
+    # PMOS mirror in one well with dummies, outputs outside; start-up pull-up beside it
+    outputs = role["outputs"]
+    mirror = outputs[:len(outputs) // 2] + role["diode_p"] + role["feed_p"] + outputs[len(outputs) // 2:]
+    floor.well_row(mirror, y, dummy=PMOS_DUMMY, beside=role["startup_p"])
+
+    check_placed(block, devices)
+    finish(block, ports, channel, order, out, local=local)
+    return block
+
+
+def main(argv=None):
+    return place.command(build, "draw the ILLA bias", ROOT / "circuit/illa_bias.spice", ROOT / "build/gds/illa_bias.gds", argv)
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,89 @@
+"""Drawn bias: K units in common centroid about their diode, the PMOS mirror in one row and one well"""
+
+from pathlib import Path
+
+import gdstk
+import pytest
+
+from layout import illa_bias, netlist
+from layout import rules as r
+
+ROOT = Path(__file__).resolve().parents[1]
+NETLIST = ROOT / "circuit/illa_bias.spice"
+
+
+@pytest.fixture(scope="module")
+def drawn(tmp_path_factory):
+    out = tmp_path_factory.mktemp("bias") / "illa_bias.gds"
+    block = illa_bias.build(NETLIST, out)
+    _, listed = netlist.read(NETLIST, "illa_bias")
+    role = illa_bias.roles({device.name: device for device in listed if device.model != "cparasitic"})
+    return block, role, out
+
+
+def centre(box):
+    return ((box[0] + box[2]) / 2, (box[1] + box[3]) / 2)
+
+
+def test_k_units_in_common_centroid(drawn):
+    block, role, _ = drawn
+    boxes = {one.name: one.box for one in block.placed}
+    (diode,) = role["diode_n"]
+    units = role["k_units"]
+    points = [centre(boxes[name]) for name in units]
+    mean = (sum(p[0] for p in points) / len(points), sum(p[1] for p in points) / len(points))
+    print(f"illa_bias: K units {units} centred at {mean}, diode {diode} at {centre(boxes[diode])}")
+    assert len(units) == 4
+    assert mean == pytest.approx(centre(boxes[diode]), abs=0.01)
+    assert sum(p[0] < centre(boxes[diode])[0] for p in points) == len(units) // 2
+
+
+def row_of(block, names):
+    """The parts at the named devices' height, left to right, and the two beside the named ones."""
+    bottoms = {one.box[1] for one in block.placed if one.name in names}
+    assert len(bottoms) == 1, f"{sorted(names)} stand at {len(bottoms)} heights"
+    row = sorted((one for one in block.placed if one.box[1] in bottoms), key=lambda one: one.box[0])
+    places = [index for index, one in enumerate(row) if one.name in names]
+    assert places == list(range(places[0], places[0] + len(names))), "the row is broken by other parts"
+    assert 0 < places[0] and places[-1] < len(row) - 1, "the row has no part at an end"
+    return row, (row[places[0] - 1], row[places[-1] + 1])
+
+
+def is_dummy(one, net):
+    return one.name.startswith("dummy_") and set(one.nets.values()) == {net}
+
+
+def test_k_row_has_dummies_at_its_ends(drawn):
+    block, role, _ = drawn
+    row, ends = row_of(block, role["k_units"] + role["diode_n"])
+    print(f"illa_bias: NMOS row {[one.name for one in row]}")
+    assert all(is_dummy(one, "vss") for one in ends)
+
+
+def test_pmos_units_in_one_row_and_one_well(drawn):
+    block, role, _ = drawn
+    mirror = role["outputs"] + role["diode_p"] + role["feed_p"]
+    assert len(mirror) == 4
+    row, ends = row_of(block, mirror)
+    print(f"illa_bias: PMOS row {[one.name for one in row]}")
+    assert all(is_dummy(one, "vdd") for one in ends)
+
+    # one well holds the whole row
+    wells = [p for p in block.cell.polygons if (p.layer, p.datatype) == (r.NWELL["layer"], r.NWELL["datatype"])]
+    corners = [corner for one in row for corner in (one.box[:2], one.box[2:])]
+    print(f"illa_bias: {len(wells)} wells around the {len(row)} parts of the row")
+    assert len(wells) == 1
+    assert all(wells[0].contain(*corners))
+
+
+def test_ports_labelled(drawn):
+    _, _, out = drawn
+    top = gdstk.read_gds(str(out)).top_level()[0]
+    labels = {label.text for label in top.labels if (label.layer, label.texttype) in r.TEXT.values()}
+    print(f"illa_bias: labels {sorted(labels)}")
+    assert labels == {"vdd", "vss", "ibias_ota", "vbp"}
+
+
+def test_unequal_k_unit_refused(tmp_path):
+    with pytest.raises(ValueError, match="K units differ"):
+        illa_bias.build(ROOT / "tests/cases/bias_unequal_k.spice", tmp_path / "illa_bias.gds")
