@@ -8,8 +8,8 @@ xbias vdd 0 ibias_ota vbp illa_bias
 xtail ibias_ota ibias_ota 0 0 sg13_lv_nmos w=21.56u l=0.9u ng=1 as=20.66p ad=20.66p ps=20.82u pd=20.82u
 
 * vbp gates of the OTA and CMFB folding sources
-* Their drains sit on a source about 0.3 V below the supply, where the folded nodes rest
-* at every corner, so the gates load vbp as in saturation.
+* Their drains sit 0.3 V below the supply, amid the 0.2 to 0.44 V at which the folded
+* nodes rest over the corners, so the gates load vbp as in saturation.
 vfold fold 0 {vdd-0.3}
 xm3 fold vbp vdd vdd sg13_lv_pmos w=22u l=1u ng=3
 xm4 fold vbp vdd vdd sg13_lv_pmos w=22u l=1u ng=3

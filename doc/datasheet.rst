@@ -196,8 +196,8 @@ Characteristics
 
 Every figure below comes from the whole ``make signoff`` run that CI also
 makes, run on the sources of this revision on 8 cores. In that run, signoff
-simulates the OTA and the CMFB from their extracted layouts and the bias and
-the network from their schematics, and the whole-circuit rows (tone, power)
+simulates the bias, the OTA and the CMFB from their extracted layouts and the
+network from its schematic, and the whole-circuit rows (tone, power)
 also hold the gain control as the transistors of its kit cells. The model row
 compares the Verilog-A model with those transistors. The logic rows come from
 the RTL, and the slack and violation rows from the routed gain control. The
@@ -324,6 +324,20 @@ with gdstk (``make layout``). The Wave input pairs are common-centroid arrays
 with dummies, the tail units sit around their diode, and the rest is
 mirror-symmetric about the same axis.
 
+The bias is drawn by layout/illa_bias.py. Its four K units stand two on each
+side of their diode in one row with a dummy at each end, and the PMOS diode,
+its copy into the NMOS diode and the two output units share one n-well row,
+also between dummies. The resistor is two straight rppd stripes of
+18.565 um in series, joined at their upper heads on Metal2, so the block is
+no taller than its two rows and the channel between them. The start-up
+devices sit beside the rows.
+
+In ``signoff run signoff/illa_blocks.toml`` the extracted bias feeds
+20.37 uA into a copy of the OTA's tail diode at typical, 12.43 uA at
+slow_cold and 31.08 uA at fast_hot, inside its window of 12 to 32 uA. The
+window is the span of corner currents at which the OTA and CMFB meet every
+row above, rounded out to whole microamperes.
+
 .. list-table::
    :header-rows: 1
 
@@ -333,9 +347,11 @@ mirror-symmetric about the same axis.
      - 26,780
    * - illa_cmfb
      - 14,481
+   * - illa_bias
+     - 1,320
 
 The areas are signoff's figures from the extracted cells of the same run. The
-network, the bias and the gain control are not drawn yet, so the area of the
+network is not drawn yet and no top cell holds the blocks, so the area of the
 whole amplifier is not given.
 
 .. figure:: plots/illa_core_layout.png

@@ -451,3 +451,22 @@ Fix
    None in the model. The datasheet states that the model's long-spectrum
    distortion figures are optimistic by 0.8 to 8 dB at 1 MHz, and the thd row
    on the transistors stays the figure that is held to the limit.
+
+Start-up probe on the drawn bias
+--------------------------------
+
+Symptom
+   Once the bias was simulated from its layout, every start-up run failed with
+   "no such device or model name n.xamp.xbias.xmo1.nsg13_lv_pmos".
+
+Cause
+   The bench read the bias current from one of the bias block's output units
+   by its instance name. signoff renumbers the devices of every extracted
+   netlist, so no device of a drawn block can be probed by name.
+
+Fix
+   The bench reads the drop across the bias resistor (``v(xamp.xbias.rtop)``),
+   which is the core current times a fixed resistance and so enters its 10%
+   band with the current. At slow_cold with the 1 us ramp the bias settles at
+   0.80 us on the extracted bias and 0.74 us on the schematic, both before the
+   ramp ends (``signoff sim signoff/illa.toml startup``).

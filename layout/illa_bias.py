@@ -43,7 +43,7 @@ def roles(devices):
     found["outputs"] = [n for n in mirror if n not in found["diode_p"] + found["feed_p"]]
     found["resistor"] = [n for n in devices if kind[n] == "rppd"]
     taken = {n for names in found.values() for n in names}
-    found["startup_n"] = [n for n in nmos if n not in taken and n != diode]
+    found["startup_n"] = [n for n in nmos if n not in taken]
     found["startup_p"] = [n for n in pmos if n not in taken]
     return found
 

@@ -51,50 +51,60 @@ The OTA differs from the first plan in its first stage. The Wave pair drives a f
 
 The OTA and the CMFB are drawn by layout/illa_ota.py and layout/illa_cmfb.py with gdstk (`make layout`). The input pairs are common-centroid arrays of Wave units with dummies, the tail units sit around their diode, and the rest is mirror-symmetric about the same axis. Each Wave unit is an S of two half-octagon gate bands whose apothems are placed by sizing/wave.py, and it extracts within 0.1% of the Wave equation's W and L.
 
+The bias is drawn by layout/illa_bias.py. Its four K units stand two on each side of their diode in one row between dummies, the PMOS mirror and output units share one n-well row between dummies, and the resistor is two straight rppd stripes in series, joined in Metal2, beside the NMOS row.
+
 ![Drawn OTA (left) and CMFB (right)](doc/plots/illa_core_layout.png)
 
 ## Results
 
-The table is the spec/table.md of the `signoff run signoff/illa.toml` that `make signoff` makes on this revision, at six corners: typical, slow_cold, slow_hot, fast_hot, fast_cold and fs_hot_low (fs, 1.08 V, 85 C, bcs passives). The run ends in SIGNOFF PASS. illa_ota and illa_cmfb are simulated from their extracted layouts, and illa_bias, illa_network and the gain control's kit cells from their schematics, which is why signoff labels each analog status "on the schematic". The model row compares the Verilog-A model with those transistors, the two logic rows come from the RTL, and the slack and violation rows from the routed gain control. CI makes the same run. doc/datasheet.rst gives every row at every corner.
+The table is the spec/table.md of the `signoff run signoff/illa.toml` that `make signoff` makes on this revision, at six corners: typical, slow_cold, slow_hot, fast_hot, fast_cold and fs_hot_low (fs, 1.08 V, 85 C, bcs passives). The run ends in SIGNOFF PASS. illa_bias, illa_ota and illa_cmfb are simulated from their extracted layouts, and illa_network and the gain control's kit cells from their schematics, which is why signoff labels each analog status "on the schematic". The model row compares the Verilog-A model with those transistors, the two logic rows come from the RTL, and the slack and violation rows from the routed gain control. CI makes the same run. doc/datasheet.rst gives every row at every corner.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Gain of the 0 dB step at 100 kHz | at least -0.15, at most 0.15 | 0.017494 | dB | slow_hot | -0.017194 | 0.017494 | met on the schematic |
+| Gain of the 0 dB step at 100 kHz | at least -0.15, at most 0.15 | 0.017492 | dB | slow_hot | -0.017194 | 0.017492 | met on the schematic |
 | Gain of the 6 dB step at 100 kHz | at least 5.871, at most 6.15 | 6.0345 | dB | slow_hot | 5.9867 | 6.0345 | met on the schematic |
 | Gain of the 12 dB step at 100 kHz | at least 11.892, at most 12.15 | 12.059 | dB | slow_hot | 11.984 | 12.059 | met on the schematic |
-| -3 dB bandwidth of the 12 dB step | at least 10 | 15.789 | MHz | slow_hot | 15.789 | 29.546 | met on the schematic |
-| Supply to differential output rejection at 1 MHz, 12 dB step, worst mismatch sample | at least 40 | 63.264 | dB | slow_hot sample 5 | 63.264 | 88.295 | met on the schematic |
-| THD at 0.8 Vppd output and 1 MHz, 12 dB step | at most -50 | -69.765 | dBc | slow_hot | -93.848 | -69.765 | met on the schematic |
+| -3 dB bandwidth of the 12 dB step | at least 10 | 15.8 | MHz | slow_hot | 15.8 | 29.519 | met on the schematic |
+| Supply to differential output rejection at 1 MHz, 12 dB step, worst mismatch sample | at least 40 | 64.38 | dB | slow_cold sample 7 | 64.38 | 88.703 | met on the schematic |
+| THD at 0.8 Vppd output and 1 MHz, 12 dB step | at most -50 | -69.759 | dBc | slow_hot | -93.848 | -69.759 | met on the schematic |
 | Input-referred noise at 1 MHz, 12 dB step, source resistance included | at most 20 | 19.003 | nV/rtHz | typical | 19.003 | 19.003 | met on the schematic |
-| Differential loop phase margin at the 0 dB step | at least 55 | 62.258 | deg | fs_hot_low | 62.258 | 66.663 | met on the schematic |
-| Common-mode loop phase margin | at least 50 | 57.21 | deg | fs_hot_low | 57.21 | 64.64 | met on the schematic |
-| Supply power | at most 3 | 1.2926 | mW | typical | 1.2926 | 1.2926 | met on the schematic |
-| Worst step gain error of a 1 MHz tone, whole circuit with its logic | at most 0.15 | 0.012844 | dB | typical | 0.012844 | 0.012844 | met on the schematic |
-| Worst step gain error of a 1 MHz tone, whole circuit with its logic, every corner | at most 0.25 | 0.05862 | dB | fs_hot_low | 0.012844 | 0.05862 | met on the schematic |
-| Time from the supply reaching its corner value until the bias current and the output common mode last enter 10% of their final values, or 0 if that was earlier | at most 10 | 0 | us | typical tramp=1e-06 | 0 | 0 | met on the schematic |
-| Largest difference between the Verilog-A model's step gain and the transistors' at 100 kHz | at most 0.1 | 0.002843 | dB | fs_hot_low | 0.001565 | 0.002843 | met on the schematic |
+| Differential loop phase margin at the 0 dB step | at least 55 | 62.255 | deg | fs_hot_low | 62.255 | 66.672 | met on the schematic |
+| Common-mode loop phase margin | at least 50 | 57.215 | deg | fs_hot_low | 57.215 | 64.654 | met on the schematic |
+| Supply power | at most 3 | 1.2925 | mW | typical | 1.2925 | 1.2925 | met on the schematic |
+| Worst step gain error of a 1 MHz tone, whole circuit with its logic | at most 0.15 | 0.012845 | dB | typical | 0.012845 | 0.012845 | met on the schematic |
+| Worst step gain error of a 1 MHz tone, whole circuit with its logic, every corner | at most 0.25 | 0.058615 | dB | fs_hot_low | 0.012845 | 0.058615 | met on the schematic |
+| Time from the supply reaching its corner value until the bias current and the output common mode last enter 10% of their final values, or 0 if that was earlier | at most 10 | 0.060922 | us | slow_cold tramp=1e-06 | 0 | 0.060922 | met on the schematic |
+| Largest difference between the Verilog-A model's step gain and the transistors' at 100 kHz | at most 0.1 | 0.002844 | dB | fs_hot_low | 0.001566 | 0.002844 | met on the schematic |
 | Failures of the self-checking logic testbench against its reference model | at most 0 | 0 |  | typical | 0 | 0 | met |
 | Outputs still unknown after reset, in Icarus | at most 0 | 0 |  | typical | 0 | 0 | met |
 | Worst setup or hold slack of the routed logic at the slow corner, 5% derate | at least 0 | 0.3553 | ns | typical | 0.3553 | 0.3553 | met |
 | Worst setup or hold slack of the routed logic at the fast corner, 5% derate | at least 0 | 0.1169 | ns | typical | 0.1169 | 0.1169 | met |
 | Routing and design-rule violations of the routed logic | at most 0 | 0 |  | typical | 0 | 0 | met |
-| Input-referred offset sigma at the 12 dB step, no trim | at most 2 | 0.99893 | mV | typical, sigma of 30 samples | 0.99893 | 0.99893 | met on the schematic (stretch) |
-| Output spur from a 50 mV, 50 MHz square wave with 200 ps edges on the supply, against a 0.8 Vppd output | at most -60 | -78.011 | dBc | typical sample 3 | -81.392 | -78.011 | met on the schematic (stretch) |
-| Largest distance of the output common mode from vcm over the three steps | at most 10 | 2.7873 | mV | fs_hot_low | 0.18293 | 2.7873 | met on the schematic |
-| Open-loop DC gain of the OTA under the feedback string and 2 pF | at least 62 | 63.191 | dB | fs_hot_low | 63.191 | 68.745 | met on the schematic |
+| Input-referred offset sigma at the 12 dB step, no trim | at most 2 | 1.1569 | mV | typical, sigma of 30 samples | 1.1569 | 1.1569 | met on the schematic (stretch) |
+| Output spur from a 50 mV, 50 MHz square wave with 200 ps edges on the supply, against a 0.8 Vppd output | at most -60 | -78.108 | dBc | typical sample 4 | -82.216 | -78.108 | met on the schematic (stretch) |
+| Largest distance of the output common mode from vcm over the three steps | at most 10 | 2.7841 | mV | fs_hot_low | 0.18265 | 2.7841 | met on the schematic |
+| Open-loop DC gain of the OTA under the feedback string and 2 pF | at least 62 | 63.193 | dB | fs_hot_low | 63.193 | 68.747 | met on the schematic |
 
 The core rows at each corner, from the values.csv of the same run:
 
 | Row | typical | slow_cold | slow_hot | fast_hot | fast_cold | fs_hot_low |
 |---|---|---|---|---|---|---|
-| Open-loop gain (dB) | 66.18 | 66.16 | 63.59 | 65.47 | 68.75 | 63.19 |
+| Open-loop gain (dB) | 66.18 | 66.16 | 63.59 | 65.48 | 68.75 | 63.19 |
 | 12 dB step (dB) | 12.03 | 12.06 | 12.06 | 11.99 | 11.99 | 11.98 |
-| Loop margin (deg) | 65.8 | 65.75 | 66.66 | 64.3 | 64.36 | 62.26 |
-| CM margin (deg) | 61.32 | 64.64 | 62.86 | 57.34 | 58.76 | 57.21 |
-| Output CM error (mV) | 0.8055 | 0.1829 | 2.211 | 2.115 | 0.4718 | 2.787 |
+| Loop margin (deg) | 65.8 | 65.75 | 66.67 | 64.3 | 64.34 | 62.25 |
+| CM margin (deg) | 61.33 | 64.65 | 62.88 | 57.34 | 58.75 | 57.21 |
+| Output CM error (mV) | 0.8052 | 0.1826 | 2.219 | 2.112 | 0.4759 | 2.784 |
 | Model error (dB) | 0.0021 | 0.0024 | 0.0028 | 0.0021 | 0.0016 | 0.0028 |
 
 The drawn core alone (`signoff run signoff/illa_core.toml`) matches its schematics in LVS, is clean in DRC except the Gat.f items of its Wave gates, and gives a common-mode margin of 57.9 to 65.7 degrees on its extracted netlist. Its area is 26,780 um^2 for the OTA and 14,481 um^2 for the CMFB. That run ends in SIGNOFF OPEN, because the kit's extra DRC rule Gat.f flags every bent gate on Activ, which every Wave unit is. Those items stand in signoff/pending with a 'tool:' reason, and tests/test_layout_blocks.py checks that every Gat.f marker lies on a Wave gate. Nothing else is pending.
+
+The drawn bias alone (`signoff run signoff/illa_blocks.toml`) matches its schematic in LVS, is clean in DRC, and ends in SIGNOFF PASS. Its area is 1,320 um^2 (46.6 um by 27.7 um). Its one row is the current that it feeds into a copy of the OTA's tail diode, with vbp loaded by the gates that it drives in the OTA and CMFB:
+
+| Corner | typical | slow_cold | slow_hot | fast_hot | fast_cold | fs_hot_low |
+|---|---|---|---|---|---|---|
+| Bias current (uA), window 12 to 32 | 20.37 | 12.43 | 20.52 | 31.08 | 19.42 | 27.41 |
+
+The window is the span of corner currents at which the OTA and CMFB meet every row of signoff/illa.toml, rounded out to whole microamperes.
 
 ## Model
 
@@ -126,9 +136,9 @@ Runs outside CI are recorded in doc/runs/: the crossings of the specification's 
 You need the tools of this machine on PATH (ngspice 45 with d_cosim, Yosys with read_slang, Icarus Verilog, OpenVAF, OpenROAD, KLayout, Python 3.11 with pip), OpenROAD-flow-scripts under `$FLOW_HOME` (default /opt/orfs/flow), the IHP SG13G2 PDK under `$PDK_ROOT` (default /opt/pdk), and `signoff`, the project's sign-off command (`signoff help`). Two commands do all the set-up and checking, each installing the Python packages of requirements.txt first:
 
 ```
-make signoff    # synthesise the logic, compile the model, build the gm/ID tables, draw the core,
-                # then signoff run on
-                # signoff/illa_core.toml and signoff/illa.toml
+make signoff    # synthesise the logic, compile the model, build the gm/ID tables, draw the core
+                # and the bias, then signoff run on signoff/illa_core.toml,
+                # signoff/illa_blocks.toml and signoff/illa.toml
 make test       # the same build, the RTL self-check in Icarus, then pytest
 ```
 
@@ -141,12 +151,12 @@ To run one bench at one corner while you work, use `signoff sim signoff/illa.tom
 | Path | Contents |
 |---|---|
 | circuit/ | the analog blocks and levels, hand-written SPICE |
-| layout/ | the gdstk scripts of the drawn OTA and CMFB, the Wave unit, placement and routing, the Gat.f check and the layout picture |
+| layout/ | the gdstk scripts of the drawn OTA, CMFB and bias, the Wave unit, placement and routing, the Gat.f check and the layout picture |
 | rtl/ | the gain control, its Yosys script and the netlister that turns the mapped cells into a SPICE subcircuit |
 | sizing/ | gm/ID tables from ngspice sweeps (gmid.py), Wave geometry (wave.py), tap centring (taps.py) and the recorded runs (crossings.py, gain_mismatch.py, noise_density.py) |
 | benches/ | one ngspice deck a specification row, shared includes, measure.py for the transient figures, the model bench (model.py) and the logic bench (logic.py with its stimulus, checker, d_cosim wrapper and reset test) |
 | model/ | the Verilog-A model (illa_amp.va), its parameter fit (fit.py) and the long-spectrum generator (spectrum.py) |
 | flow/ | the OpenROAD flow script of the gain control, its configuration, constraints, timing script and report reader |
-| signoff/ | illa.toml and illa_core.toml, the locked copies illa.limits.toml and illa_core.limits.toml, and pending |
+| signoff/ | illa.toml, illa_core.toml and illa_blocks.toml, the locked copies illa.limits.toml and illa_core.limits.toml, and pending |
 | tests/ | pytest tests, the RTL self-check, test inputs in tests/cases/, and the planted faults in tests/faults/ |
 | doc/ | datasheet.rst with its generated datasheet_results.rst (doc/results.py), design_review.rst, design_notes.rst, runs/ (recorded runs), plots/gmid.png (sizing/gmid.py), plots/illa_core_layout.png (layout/png.py), and plots/gain_vs_frequency.png, thd_vs_amplitude.png and noise_density.png (doc/plots.py) |
