@@ -71,13 +71,16 @@ LAYOUT_SOURCES = layout/place.py layout/parts.py layout/route.py layout/wave.py 
 
 .PHONY: layout layout-png
 
-layout: deps build/gds/illa_ota.gds build/gds/illa_cmfb.gds
+layout: deps build/gds/illa_ota.gds build/gds/illa_cmfb.gds build/gds/illa_network.gds
 
 build/gds/illa_ota.gds: circuit/illa_ota.spice layout/illa_ota.py $(LAYOUT_SOURCES)
 	$(PYTHON) layout/illa_ota.py --out $@
 
 build/gds/illa_cmfb.gds: circuit/illa_cmfb.spice layout/illa_cmfb.py $(LAYOUT_SOURCES)
 	$(PYTHON) layout/illa_cmfb.py --out $@
+
+build/gds/illa_network.gds: circuit/illa_network.spice layout/illa_network.py $(LAYOUT_SOURCES)
+	$(PYTHON) layout/illa_network.py --out $@
 
 layout-png: layout
 	$(PYTHON) layout/png.py build/gds/illa_ota.gds build/gds/illa_cmfb.gds doc/plots/illa_core_layout.png
@@ -113,8 +116,9 @@ fault-model-record: layout model
 	git archive HEAD | tar -x -C build/fault_model
 	mkdir -p build/fault_model/build && cp -r build/gds build/model build/fault_model/build/
 	cd build/fault_model && patch -p1 < tests/faults/string_segment_length.patch
+	cd build/fault_model && $(PYTHON) layout/illa_network.py --out build/gds/illa_network.gds
 	{ echo "Model parameters fitted at typical with and without tests/faults/string_segment_length.patch,"; \
-	  echo "written by make fault-model-record. The OTA and CMFB are extracted, the strings are schematics."; \
+	  echo "written by make fault-model-record. The drawn blocks are extracted, the others are schematics."; \
 	  for copy in . build/fault_model; do \
 	    echo; echo "$$copy: signoff sim signoff/illa.toml model --corner typical"; \
 	    out=$$(cd $$copy && signoff sim signoff/illa.toml model --corner typical); \

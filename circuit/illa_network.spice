@@ -4,28 +4,60 @@
 
 * string P, input pin to out_n
 * 24k with the 200 ohm source, taps near 4.8k, 8k and 12k from the source for gains 4, 2 and 1.
-* Tap lengths come from sizing/taps.py, which centres each step's spread over the corners in
+* Tap stripes come from sizing/taps.py, which centres each step's spread over the corners in
 * its window, so the ratios sit slightly above 4, 2 and 1 to make up the OTA's finite gain.
 * w=4u for matching: rppd mismatch falls with area, and the 12 dB step's sigma over
 * 30 samples at typical drops from 0.032 dB at w=1u to 0.007 dB.
-XRP1 inp tp12 vss rppd w=4u l=70.635u
-XRP2 tp12 tp6 vss rppd w=4u l=49.095u
-XRP3 tp6 tp0 vss rppd w=4u l=61.385u
-XRP4 tp0 out_n vss rppd w=4u l=185.025u
+* Each segment is whole 21 um unit stripes and one trim stripe, so the stripe heads take
+* the same share of every segment and the ratios hold when the head resistance moves.
+XRP1_1 inp p1_1 vss rppd w=4u l=21.000u
+XRP1_2 p1_1 p1_2 vss rppd w=4u l=21.000u
+XRP1_3 p1_2 p1_3 vss rppd w=4u l=21.000u
+XRP1_T p1_3 tp12 vss rppd w=4u l=6.825u
+XRP2_1 tp12 p2_1 vss rppd w=4u l=21.000u
+XRP2_2 p2_1 p2_2 vss rppd w=4u l=21.000u
+XRP2_T p2_2 tp6 vss rppd w=4u l=6.555u
+XRP3_1 tp6 p3_1 vss rppd w=4u l=21.000u
+XRP3_2 p3_1 p3_2 vss rppd w=4u l=21.000u
+XRP3_T p3_2 tp0 vss rppd w=4u l=18.845u
+XRP4_1 tp0 p4_1 vss rppd w=4u l=21.000u
+XRP4_2 p4_1 p4_2 vss rppd w=4u l=21.000u
+XRP4_3 p4_2 p4_3 vss rppd w=4u l=21.000u
+XRP4_4 p4_3 p4_4 vss rppd w=4u l=21.000u
+XRP4_5 p4_4 p4_5 vss rppd w=4u l=21.000u
+XRP4_6 p4_5 p4_6 vss rppd w=4u l=21.000u
+XRP4_7 p4_6 p4_7 vss rppd w=4u l=21.000u
+XRP4_8 p4_7 p4_8 vss rppd w=4u l=21.000u
+XRP4_T p4_8 out_n vss rppd w=4u l=14.865u
 
 * string N, input pin to out_p
-XRN1 inn tn12 vss rppd w=4u l=70.635u
-XRN2 tn12 tn6 vss rppd w=4u l=49.095u
-XRN3 tn6 tn0 vss rppd w=4u l=61.385u
-XRN4 tn0 out_p vss rppd w=4u l=185.025u
+XRN1_1 inn n1_1 vss rppd w=4u l=21.000u
+XRN1_2 n1_1 n1_2 vss rppd w=4u l=21.000u
+XRN1_3 n1_2 n1_3 vss rppd w=4u l=21.000u
+XRN1_T n1_3 tn12 vss rppd w=4u l=6.825u
+XRN2_1 tn12 n2_1 vss rppd w=4u l=21.000u
+XRN2_2 n2_1 n2_2 vss rppd w=4u l=21.000u
+XRN2_T n2_2 tn6 vss rppd w=4u l=6.555u
+XRN3_1 tn6 n3_1 vss rppd w=4u l=21.000u
+XRN3_2 n3_1 n3_2 vss rppd w=4u l=21.000u
+XRN3_T n3_2 tn0 vss rppd w=4u l=18.845u
+XRN4_1 tn0 n4_1 vss rppd w=4u l=21.000u
+XRN4_2 n4_1 n4_2 vss rppd w=4u l=21.000u
+XRN4_3 n4_2 n4_3 vss rppd w=4u l=21.000u
+XRN4_4 n4_3 n4_4 vss rppd w=4u l=21.000u
+XRN4_5 n4_4 n4_5 vss rppd w=4u l=21.000u
+XRN4_6 n4_5 n4_6 vss rppd w=4u l=21.000u
+XRN4_7 n4_6 n4_7 vss rppd w=4u l=21.000u
+XRN4_8 n4_7 n4_8 vss rppd w=4u l=21.000u
+XRN4_T n4_8 out_p vss rppd w=4u l=14.865u
 
 * shunts for a 15 ns time constant on every segment
 XCP1 inp tp12 cap_cmim w=46.60u l=46.60u
-XCP2 tp12 tp6 cap_cmim w=55.85u l=55.85u
+XCP2 tp12 tp6 cap_cmim w=55.86u l=55.86u
 XCP3 tp6 tp0 cap_cmim w=49.97u l=49.97u
 XCP4 tp0 out_n cap_cmim w=28.80u l=28.80u
 XCN1 inn tn12 cap_cmim w=46.60u l=46.60u
-XCN2 tn12 tn6 cap_cmim w=55.85u l=55.85u
+XCN2 tn12 tn6 cap_cmim w=55.86u l=55.86u
 XCN3 tn6 tn0 cap_cmim w=49.97u l=49.97u
 XCN4 tn0 out_p cap_cmim w=28.80u l=28.80u
 
@@ -46,10 +78,4 @@ XD6P g6 sel6 vdd vdd sg13_lv_pmos w=2u l=0.13u
 XD12N g12 sel12 vss vss sg13_lv_nmos w=1u l=0.13u
 XD12P g12 sel12 vdd vdd sg13_lv_pmos w=2u l=0.13u
 
-* wire loads, the gate lines run across both strings
-XCW1 g0 vss cparasitic c=20f
-XCW2 g6 vss cparasitic c=20f
-XCW3 g12 vss cparasitic c=20f
-XCW4 in_p vss cparasitic c=20f
-XCW5 in_n vss cparasitic c=20f
 .ends illa_network

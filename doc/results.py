@@ -13,7 +13,7 @@ sys.path.insert(0, str(ROOT))
 from model import fit  # noqa: E402
 
 # Netlist behind each bench's figures
-TRANSISTORS = "OTA and CMFB extracted, bias and network schematic"
+TRANSISTORS = "OTA, CMFB and network extracted, bias schematic"
 SOURCES = {
     "model": "model against the transistors (" + TRANSISTORS + ")",
     "logic": "RTL in Icarus and ngspice",

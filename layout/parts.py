@@ -1,5 +1,6 @@
 # Placeable parts with pins on Metal2 or Metal4
 
+import math
 from dataclasses import dataclass, field
 
 import gdstk
@@ -84,6 +85,10 @@ def mos(name, kind, w, l, ng):
     # gate bar below the active
     bar = (-0.85, -0.45)
     x0, x1 = fingers[0][0][0], fingers[-1][1][0]
+    # A lone short finger is narrower than a contact, so its bar is widened about the finger
+    least = r.CONT + 2 * r.CONT_IN_POLY
+    if x1 - x0 < least:
+        x0, x1 = snap((x0 + x1 - least) / 2), snap((x0 + x1 + least) / 2)
     for (fx0, fy0), (fx1, _) in fingers:
         rect(cell, (fx0, bar[1] - 0.01, fx1, fy0 + 0.01), r.POLY)
     rect(cell, (x0, bar[0], x1, bar[1]), r.POLY)
@@ -204,6 +209,26 @@ def cmim(name, w, l):
     vias(cell, island, r.VIA4, margin=0.1)
     pins = [Pin("plus", "M4", island), Pin("minus", "M4", landing)]
     return Part(name, cell, bbox(cell), pins=pins, kind="cmim")
+
+
+def turned(part, name, quarters=0, flip=False):
+    """A flat copy of a part flipped about the x axis (flip) and then turned by quarter turns anticlockwise."""
+    cell = gdstk.Cell(name)
+    cell.add(gdstk.Reference(part.cell, rotation=quarters * math.pi / 2, x_reflection=flip))
+    cell.flatten()
+    cos, sin = round(math.cos(quarters * math.pi / 2)), round(math.sin(quarters * math.pi / 2))
+
+    def move(box):
+        points = [(x, -y if flip else y) for x in box[0::2] for y in box[1::2]]
+        xs = [x * cos - y * sin for x, y in points]
+        ys = [x * sin + y * cos for x, y in points]
+        return (snap(min(xs)), snap(min(ys)), snap(max(xs)), snap(max(ys)))
+
+    pins = [Pin(pin.net, pin.layer, move(pin.rect)) for pin in part.pins]
+    copy = Part(name, cell, move(part.box), pins=pins, kind=part.kind)
+    if hasattr(part, "active"):
+        copy.active = move(part.active)
+    return copy
 
 
 # Ties

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Tap lengths of the feedback strings"""
+"""Tap stripes of the feedback strings"""
 
 import argparse
 import math
@@ -19,12 +19,15 @@ CONFIG = "signoff/illa.toml"
 SOURCE_OHMS = 200.0
 TAU = 15e-9
 GRID_UM = 0.005
+MIN_TRIM_UM = 2.0
 
 # Steps from the input end of a string, with the gain ratio that each tap sets
 STEPS = ("gain12", "gain6", "gain0")
 SEGMENTS = ("1", "2", "3", "4")
 SIDES = {"P": ("inp", "tp12", "tp6", "tp0", "out_n"), "N": ("inn", "tn12", "tn6", "tn0", "out_p")}
-RESISTOR = re.compile(r"^(?P<name>XR(?P<side>[PN])(?P<index>[1-4])) .*\brppd\s+w=(?P<w>[\d.]+)u\s+l=(?P<l>[\d.]+)u\s*$")
+# One stripe of a segment: XRP1_2 is the second unit of segment 1, XRP1_T its trim, XRP1 a lone stripe
+RESISTOR = re.compile(r"^(?P<name>XR(?P<side>[PN])(?P<index>[1-4])(?:_(?P<stripe>\d+|T))?) "
+                      r".*\brppd\s+w=(?P<w>[\d.]+)u\s+l=(?P<l>[\d.]+)u\s*$")
 
 
 class TapError(Exception):
@@ -125,48 +128,104 @@ def snap(length_um):
     return round(length_um / GRID_UM) * GRID_UM
 
 
+def stripes(ohms, rppd, unit_um):
+    """Whole unit stripes and one trim stripe (0 for none) that make a segment's resistance."""
+    unit_ohms = rppd.resistance(unit_um)
+    count = int(ohms // unit_ohms)
+    rest = ohms - count * unit_ohms
+    if rest < rppd.ohm_per_um * GRID_UM / 2:
+        return count, 0.0
+
+    # A trim too short to be more than its heads takes one unit along
+    if rest < rppd.resistance(MIN_TRIM_UM) and count:
+        count -= 1
+        rest += unit_ohms
+    trim = snap(rppd.length(rest))
+    if trim < MIN_TRIM_UM:
+        raise TapError(f"{ohms:.1f} ohm needs a {trim:.3f} um trim, under {MIN_TRIM_UM:g} um")
+    return count, trim
+
+
+def stripe_lengths(count, trim_um, unit_um):
+    return [unit_um] * count + ([trim_um] if trim_um else [])
+
+
 # Netlist
 
+@dataclass
+class Strings:
+    """Stripe lengths of the four segments, the same for both strings."""
+    width_um: float
+    unit_um: float | None
+    segments: list
+
+    def resistances(self, rppd):
+        return [sum(rppd.resistance(length) for length in lengths) for lengths in self.segments]
+
+
 def read_strings(text):
-    """Width and lengths of the four segments; both strings must be the same."""
+    """Width, unit length and stripes of the strings; both strings must be the same."""
     found = {}
+    widths, units = set(), set()
     for line in text.splitlines():
         match = RESISTOR.match(line.strip())
-        if match:
-            found[match["name"]] = (float(match["w"]), float(match["l"]))
-    names = [f"XR{side}{index}" for side in SIDES for index in SEGMENTS]
-    missing = [name for name in names if name not in found]
+        if not match:
+            continue
+        width, length = float(match["w"]), float(match["l"])
+        found.setdefault((match["side"], match["index"]), []).append(length)
+        widths.add(width)
+        if match["stripe"] and match["stripe"] != "T":
+            units.add(length)
+    missing = [f"XR{side}{index}" for side in SIDES for index in SEGMENTS if (side, index) not in found]
     if missing:
         raise TapError(f"no rppd line for {', '.join(missing)}")
     for index in SEGMENTS:
-        if found[f"XRP{index}"] != found[f"XRN{index}"]:
+        if found["P", index] != found["N", index]:
             raise TapError(f"XRP{index} and XRN{index} differ")
-    widths = {found[f"XRP{index}"][0] for index in SEGMENTS}
     if len(widths) != 1:
         raise TapError(f"segments have different widths {sorted(widths)}")
-    return widths.pop(), [found[f"XRP{index}"][1] for index in SEGMENTS]
+    if len(units) > 1:
+        raise TapError(f"unit stripes have different lengths {sorted(units)}")
+    return Strings(widths.pop(), units.pop() if units else None, [found["P", index] for index in SEGMENTS])
 
 
-def spice_lines(width_um, lengths_um, sides_um):
+def string_lines(side, width_um, unit_um, plan):
+    """Netlist lines of one string, each segment's units first and its trim next to the segment's far node."""
+    nodes = SIDES[side]
+    lines = []
+    for index, first, last, (count, trim) in zip(SEGMENTS, nodes, nodes[1:], plan):
+        lengths = stripe_lengths(count, trim, unit_um)
+        names = [str(k) for k in range(1, count + 1)] + (["T"] if trim else [])
+        ends = [first] + [f"{side.lower()}{index}_{k}" for k in range(1, len(lengths))] + [last]
+        for name, length, a, b in zip(names, lengths, ends, ends[1:]):
+            lines.append(f"XR{side}{index}_{name} {a} {b} vss rppd w={width_um:g}u l={length:.3f}u")
+    return lines
+
+
+def cap_lines(sides_um):
     lines = {}
     for side, nodes in SIDES.items():
-        for index, length, cap_side, a, b in zip(SEGMENTS, lengths_um, sides_um, nodes, nodes[1:]):
-            lines[f"XR{side}{index}"] = f"XR{side}{index} {a} {b} vss rppd w={width_um:g}u l={length:.3f}u"
+        for index, cap_side, a, b in zip(SEGMENTS, sides_um, nodes, nodes[1:]):
             lines[f"XC{side}{index}"] = f"XC{side}{index} {a} {b} cap_cmim w={cap_side:.2f}u l={cap_side:.2f}u"
     return lines
 
 
-def rewrite(text, lines):
-    """Netlist text with each listed instance's line replaced; every instance must be found."""
+def rewrite(text, strings, caps):
+    """Netlist text with each string's stripes in place of its old ones and each listed cap replaced."""
     out, done = [], set()
     for line in text.splitlines():
+        match = RESISTOR.match(line.strip())
         name = line.split(" ", 1)[0]
-        if name in lines:
-            out.append(lines[name])
+        if match:
+            if match["side"] not in done:
+                out.extend(strings[match["side"]])
+                done.add(match["side"])
+        elif name in caps:
+            out.append(caps[name])
             done.add(name)
         else:
             out.append(line)
-    missing = sorted(set(lines) - done)
+    missing = sorted((set(strings) | set(caps)) - done)
     if missing:
         raise TapError(f"no line for {', '.join(missing)}")
     return "\n".join(out) + "\n"
@@ -279,6 +338,7 @@ def main(argv=None):
     parser.add_argument("--log", help="saved output of signoff sim CONFIG gain at every corner; "
                         "without it the strings keep their ratios")
     parser.add_argument("--width", type=float, help="new rppd width in um (default: the present one)")
+    parser.add_argument("--unit", type=float, help="new unit stripe length in um (default: the present one)")
     parser.add_argument("--netlist", default=NETLIST)
     parser.add_argument("--config", default=CONFIG)
     parser.add_argument("--scratch", default="build/taps")
@@ -287,12 +347,16 @@ def main(argv=None):
 
     try:
         netlist = ROOT / args.netlist
-        width, lengths = read_strings(netlist.read_text())
+        strings = read_strings(netlist.read_text())
+        unit = snap(args.unit) if args.unit else strings.unit_um
+        if not unit:
+            raise TapError(f"{args.netlist} has no unit stripes yet: give --unit")
         scratch = ROOT / args.scratch
         scratch.mkdir(parents=True, exist_ok=True)
         spiceinit(scratch)
 
         # Measure present and new rppd widths
+        width = strings.width_um
         present = measure_rppd(scratch, width)
         progress(f"rppd w={width:g}u: {present.ohm_per_um:.3f} ohm/um, heads {present.head_ohm:.2f} ohm")
         target = present
@@ -303,7 +367,7 @@ def main(argv=None):
         progress(f"cap_cmim: {cmim.per_um2 * 1e15:.4f} fF/um2, {cmim.per_um * 1e18:.2f} aF/um")
 
         # Shift each step to its window's middle
-        segments = [present.resistance(length) for length in lengths]
+        segments = strings.resistances(present)
         shift_db = {step: 0.0 for step in STEPS}
         if args.log:
             gains = corner_gains(Path(args.log).read_text())
@@ -311,19 +375,24 @@ def main(argv=None):
             shift_db = shifts(gains, windows(args.config))
         resistances = centred(segments, shift_db)
 
-        # Report and print
+        # Cut each segment into unit stripes and a trim
+        plan = [stripes(ohms, target, unit) for ohms in resistances]
+        made = [sum(target.resistance(length) for length in stripe_lengths(count, trim, unit)) for count, trim in plan]
         for step in STEPS:
-            progress(f"{step}: ratio {ratios(segments)[step]:.5f} -> {ratios(resistances)[step]:.5f}, "
+            progress(f"{step}: ratio {ratios(segments)[step]:.5f} -> {ratios(made)[step]:.5f}, "
                      f"shift {shift_db[step]:+.4f} dB")
-        new_lengths = [snap(target.length(ohms)) for ohms in resistances]
-        sides = [cmim.side(TAU / ohms) for ohms in resistances]
-        for index, old, ohms, length, side in zip(SEGMENTS, segments, resistances, new_lengths, sides):
-            progress(f"segment {index}: {old:.1f} -> {ohms:.1f} ohm, l={length:.3f}u, cmim {side:.2f}u square")
-        lines = spice_lines(target.width_um, new_lengths, sides)
-        print("\n".join(lines[f"XR{side}{index}"] for side in SIDES for index in SEGMENTS))
-        print("\n".join(lines[f"XC{side}{index}"] for side in SIDES for index in SEGMENTS))
+        sides = [cmim.side(TAU / ohms) for ohms in made]
+        for index, old, ohms, (count, trim), side in zip(SEGMENTS, segments, made, plan, sides):
+            trimmed = f" + {trim:.3f}u" if trim else ""
+            progress(f"segment {index}: {old:.1f} -> {ohms:.1f} ohm, {count} x {unit:g}u{trimmed}, cmim {side:.2f}u square")
+
+        # Report and print
+        strings_out = {side: string_lines(side, target.width_um, unit, plan) for side in SIDES}
+        caps = cap_lines(sides)
+        print("\n".join(line for side in SIDES for line in strings_out[side]))
+        print("\n".join(caps[f"XC{side}{index}"] for side in SIDES for index in SEGMENTS))
         if args.write:
-            netlist.write_text(rewrite(netlist.read_text(), lines))
+            netlist.write_text(rewrite(netlist.read_text(), strings_out, caps))
             progress(f"rewrote {args.netlist}")
     except (TapError, simlog.SimLogError, OSError) as error:
         print(f"taps: error: {error}", file=sys.stderr)

@@ -91,45 +91,113 @@ def test_cmim_pair_gives_area_and_edge():
     assert cmim.side(taps.TAU / 4600.0) == pytest.approx(46.57, abs=0.01)
 
 
+# Stripes
+
+RPPD = taps.Rppd(4.0, 64.8, 17.5)
+
+
+def test_segment_is_units_and_a_trim():
+    unit = RPPD.resistance(21.0)
+    count, trim = taps.stripes(3 * unit + RPPD.resistance(6.8), RPPD, 21.0)
+    print(count, trim)
+    assert (count, trim) == (3, pytest.approx(6.8))
+
+
+def test_whole_units_need_no_trim():
+    assert taps.stripes(2 * RPPD.resistance(21.0), RPPD, 21.0) == (2, 0.0)
+
+
+def test_short_trim_takes_a_unit_along():
+    # 1 um of trim is mostly heads, so the trim grows to a unit and 1 um instead
+    count, trim = taps.stripes(3 * RPPD.resistance(21.0) + RPPD.resistance(1.0), RPPD, 21.0)
+    print(count, trim)
+    assert count == 2
+    assert trim >= taps.MIN_TRIM_UM
+    assert RPPD.resistance(trim) == pytest.approx(RPPD.resistance(21.0) + RPPD.resistance(1.0), abs=0.2)
+
+
+def test_segment_under_a_short_trim_fails():
+    with pytest.raises(taps.TapError):
+        taps.stripes(RPPD.resistance(1.0), RPPD, 21.0)
+
+
 # Netlist and log
 
 NETLIST = """* strings
-XRP1 inp tp12 vss rppd w=4u l=70.035u
-XRP2 tp12 tp6 vss rppd w=4u l=49.135u
-XRP3 tp6 tp0 vss rppd w=4u l=61.435u
-XRP4 tp0 out_n vss rppd w=4u l=185.535u
-XRN1 inn tn12 vss rppd w=4u l=70.035u
-XRN2 tn12 tn6 vss rppd w=4u l=49.135u
-XRN3 tn6 tn0 vss rppd w=4u l=61.435u
-XRN4 tn0 out_p vss rppd w=4u l=185.535u
+XRP1_1 inp p1_1 vss rppd w=4u l=21.000u
+XRP1_T p1_1 tp12 vss rppd w=4u l=6.825u
+XRP2_1 tp12 tp6 vss rppd w=4u l=21.000u
+XRP3_1 tp6 p3_1 vss rppd w=4u l=21.000u
+XRP3_T p3_1 tp0 vss rppd w=4u l=18.845u
+XRP4_1 tp0 p4_1 vss rppd w=4u l=21.000u
+XRP4_2 p4_1 out_n vss rppd w=4u l=21.000u
+XRN1_1 inn n1_1 vss rppd w=4u l=21.000u
+XRN1_T n1_1 tn12 vss rppd w=4u l=6.825u
+XRN2_1 tn12 tn6 vss rppd w=4u l=21.000u
+XRN3_1 tn6 n3_1 vss rppd w=4u l=21.000u
+XRN3_T n3_1 tn0 vss rppd w=4u l=18.845u
+XRN4_1 tn0 n4_1 vss rppd w=4u l=21.000u
+XRN4_2 n4_1 out_p vss rppd w=4u l=21.000u
 """
+CAPS = "".join(f"XC{side}{index} {a} {b} cap_cmim w=1u l=1u\n" for side, nodes in taps.SIDES.items()
+               for index, a, b in zip(taps.SEGMENTS, nodes, nodes[1:]))
 
 
 def test_reads_both_strings():
-    assert taps.read_strings(NETLIST) == (4.0, [70.035, 49.135, 61.435, 185.535])
+    strings = taps.read_strings(NETLIST)
+    print(strings)
+    assert (strings.width_um, strings.unit_um) == (4.0, 21.0)
+    assert strings.segments == [[21.0, 6.825], [21.0], [21.0, 18.845], [21.0, 21.0]]
+    assert strings.resistances(RPPD)[0] == pytest.approx(RPPD.resistance(21.0) + RPPD.resistance(6.825))
+
+
+def test_reads_a_lone_stripe_a_segment():
+    old = "".join(f"XR{side}{index} {a} {b} vss rppd w=4u l=50u\n" for side, nodes in taps.SIDES.items()
+                  for index, a, b in zip(taps.SEGMENTS, nodes, nodes[1:]))
+    strings = taps.read_strings(old)
+    assert strings.unit_um is None
+    assert strings.segments == [[50.0]] * 4
 
 
 def test_unequal_strings_fail():
-    with pytest.raises(taps.TapError, match="XRP2 and XRN2"):
-        taps.read_strings(NETLIST.replace("XRN2 tn12 tn6 vss rppd w=4u l=49.135u", "XRN2 tn12 tn6 vss rppd w=4u l=49u"))
+    with pytest.raises(taps.TapError, match="XRP3 and XRN3"):
+        taps.read_strings(NETLIST.replace("XRN3_T n3_1 tn0 vss rppd w=4u l=18.845u", "XRN3_T n3_1 tn0 vss rppd w=4u l=18u"))
+
+
+def test_units_of_two_lengths_fail():
+    with pytest.raises(taps.TapError, match="unit stripes"):
+        taps.read_strings(NETLIST.replace("XRP2_1 tp12 tp6 vss rppd w=4u l=21.000u", "XRP2_1 tp12 tp6 vss rppd w=4u l=20u")
+                          .replace("XRN2_1 tn12 tn6 vss rppd w=4u l=21.000u", "XRN2_1 tn12 tn6 vss rppd w=4u l=20u"))
 
 
 def test_missing_segment_fails():
     with pytest.raises(taps.TapError, match="XRN4"):
-        taps.read_strings(NETLIST.replace("XRN4", "* XRN4"))
+        taps.read_strings(NETLIST.replace("XRN4_", "* XRN4_"))
 
 
-def test_rewrite_replaces_only_listed_lines():
-    lines = taps.spice_lines(4.0, [70.0, 49.0, 61.0, 185.0], [46.8, 55.8, 49.9, 28.8])
-    text = taps.rewrite(NETLIST + "XCP1 inp tp12 cap_cmim w=1u l=1u\nXCP2 tp12 tp6 cap_cmim w=1u l=1u\n"
-                        "XCP3 tp6 tp0 cap_cmim w=1u l=1u\nXCP4 tp0 out_n cap_cmim w=1u l=1u\n"
-                        "XCN1 inn tn12 cap_cmim w=1u l=1u\nXCN2 tn12 tn6 cap_cmim w=1u l=1u\n"
-                        "XCN3 tn6 tn0 cap_cmim w=1u l=1u\nXCN4 tn0 out_p cap_cmim w=1u l=1u\n", lines)
-    assert "XRP1 inp tp12 vss rppd w=4u l=70.000u" in text
+def test_string_lines_chain_the_stripes():
+    lines = taps.string_lines("N", 4.0, 21.0, [(2, 6.825), (1, 0.0), (1, 18.845), (3, 5.0)])
+    print("\n".join(lines))
+    assert lines[:3] == ["XRN1_1 inn n1_1 vss rppd w=4u l=21.000u",
+                         "XRN1_2 n1_1 n1_2 vss rppd w=4u l=21.000u",
+                         "XRN1_T n1_2 tn12 vss rppd w=4u l=6.825u"]
+    assert lines[3] == "XRN2_1 tn12 tn6 vss rppd w=4u l=21.000u"
+    assert lines[-1] == "XRN4_T n4_3 out_p vss rppd w=4u l=5.000u"
+    assert len(lines) == 3 + 1 + 2 + 4
+
+
+def test_rewrite_replaces_the_strings_and_caps():
+    strings = {side: taps.string_lines(side, 4.0, 21.0, [(3, 6.0), (2, 6.0), (2, 18.0), (8, 15.0)]) for side in taps.SIDES}
+    caps = taps.cap_lines([46.6, 55.8, 49.9, 28.8])
+    text = taps.rewrite(NETLIST + "\n* shunts\n" + CAPS, strings, caps)
+    print(text)
+    assert "XRP1_3 p1_2 p1_3 vss rppd w=4u l=21.000u" in text
+    assert "XRP4_1 tp0 p4_1" in text and "XRP4_2 p4_1 out_n" not in text
     assert "XCN4 tn0 out_p cap_cmim w=28.80u l=28.80u" in text
-    assert text.startswith("* strings\n")
+    assert text.startswith("* strings\nXRP1_1 ")
+    assert taps.read_strings(text).segments[3] == [21.0] * 8 + [15.0]
     with pytest.raises(taps.TapError, match="XCP1"):
-        taps.rewrite(NETLIST, lines)
+        taps.rewrite(NETLIST, strings, caps)
 
 
 def test_corner_gains_from_log():
