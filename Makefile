@@ -49,7 +49,8 @@ test: deps all logic-check
 	$(PYTHON) -m pytest tests
 
 signoff: deps all layout
-	signoff run signoff/illa_core.toml; core=$$?; signoff run signoff/illa.toml; amp=$$?; test $$core -eq 0 -a $$amp -eq 0
+	signoff run signoff/illa_core.toml; core=$$?; signoff run signoff/illa_blocks.toml; blocks=$$?; \
+	  signoff run signoff/illa.toml; amp=$$?; test $$core -eq 0 -a $$blocks -eq 0 -a $$amp -eq 0
 
 clean:
 	rm -rf build

@@ -309,7 +309,7 @@ class Network:
 
     def drivers(self, floor):
         """One inverter a gate, NMOS over a substrate tie and PMOS above in one n-well, centred on the axis.
-        Returns the x of each inverter's output."""
+        Returns each inverter's output as (gate, x, y of its upper drain)."""
         nmos = [self.builder.part(self.devices[name]) for name in self.role["driver_n"]]
         pmos = [self.builder.part(self.devices[name]) for name in self.role["driver_p"]]
         centres = [((k + 1) // 2) * (-1) ** k * DRIVER_PITCH for k in range(len(nmos))]
@@ -365,6 +365,11 @@ class Network:
         return {pin.net: one.transform(pin.rect) for pin in one.part.pins}
 
     @staticmethod
+    def outer_end(bar, sign):
+        """x of a via near the end of a pin bar away from the axis."""
+        return snap(bar[0] + 0.3 if sign < 0 else bar[2] - 0.3)
+
+    @staticmethod
     def middle(rect):
         return snap((rect[1] + rect[3]) / 2)
 
@@ -380,7 +385,7 @@ class Network:
         for side, sign in ((0, -1), (1, 1)):
             points = self.node_points(side, sign)
             centre, levels = self.shunts(side, sign, cap_top)
-            taps = {name: (pins, box) for name, pins, box in switches[side]}
+            taps = {name: pins for name, pins, _ in switches[side]}
             feed = SIDES[side][1]
             for place_index, ((node, x, y), level) in enumerate(zip(points, levels)):
                 ends = [y, level]
@@ -388,9 +393,9 @@ class Network:
                 # tap: up its column to a jog row, across to its switch and up to the tap bar
                 switch = next((name for name in self.role[f"switch{side}"] if terminals(self.devices[name])["d"] == node), None)
                 if switch:
-                    pins, box = taps[switch]
+                    pins = taps[switch]
                     jog = jog_rows[self.role[f"switch{side}"].index(switch)]
-                    riser = snap(box[0] + 0.4 if sign < 0 else box[2] - 0.4)
+                    riser = self.outer_end(pins["d"], sign)
                     ends.append(jog)
                     self.wires.via(x, jog, "M3", "M4", node)
                     self.wires.line("M4", (x, jog), (riser, jog), node)
@@ -420,8 +425,8 @@ class Network:
         outputs = self.drivers(snap(gate_rows[-1] + 1.0))
         for (gate, x_out, y_out), y, left, right in zip(outputs, gate_rows, switches[0], switches[1]):
             xs = []
-            for _, pins, box in (left, right):
-                riser = snap(box[0] + 0.4 if box[2] < 0 else box[2] - 0.4)
+            for (_, pins, _), sign in ((left, -1), (right, 1)):
+                riser = self.outer_end(pins["g"], sign)
                 self.wires.via(riser, self.middle(pins["g"]), "M2", "M3", gate)
                 self.wires.line("M3", (riser, self.middle(pins["g"])), (riser, y), gate)
                 self.wires.via(riser, y, "M3", "M4", gate)
