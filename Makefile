@@ -85,6 +85,7 @@ build/gds/illa_network.gds: circuit/illa_network.spice layout/illa_network.py $(
 
 layout-png: layout
 	$(PYTHON) layout/png.py build/gds/illa_ota.gds build/gds/illa_cmfb.gds doc/plots/illa_core_layout.png
+	$(PYTHON) layout/png.py build/gds/illa_network.gds doc/plots/illa_network_layout.png --size 700x1000
 
 # Run 30 mismatch samples of the output common mode
 outcm-mismatch: layout

@@ -196,8 +196,8 @@ Characteristics
 
 Every figure below comes from the whole ``make signoff`` run that CI also
 makes, run on the sources of this revision on 8 cores. In that run, signoff
-simulates the OTA and the CMFB from their extracted layouts and the bias and
-the network from their schematics, and the whole-circuit rows (tone, power)
+simulates the OTA, the CMFB and the network from their extracted layouts and
+the bias from its schematic, and the whole-circuit rows (tone, power)
 also hold the gain control as the transistors of its kit cells. The model row
 compares the Verilog-A model with those transistors. The logic rows come from
 the RTL, and the slack and violation rows from the routed gain control. The
@@ -333,15 +333,30 @@ mirror-symmetric about the same axis.
      - 26,780
    * - illa_cmfb
      - 14,481
+   * - illa_network
+     - 36,733
 
 The areas are signoff's figures from the extracted cells of the same run. The
-network, the bias and the gain control are not drawn yet, so the area of the
-whole amplifier is not given.
+bias and the gain control are not drawn yet, so the area of the whole
+amplifier is not given.
 
 .. figure:: plots/illa_core_layout.png
 
    Drawn OTA (left) and CMFB (right), drawn by layout/png.py from the GDS of
    ``make layout``.
+
+The feedback network is drawn by layout/illa_network.py. Each string segment
+is whole 21 um rppd unit stripes and at most one trim stripe, so the stripe
+heads take nearly the same share of every segment. The P and N stripes
+alternate down one column between two dummies, and the cmim shunts are
+stacked beside it. The tap switches and their drivers sit at the top edge,
+next to the OTA inputs, and each tap reaches its switch by the same path on
+both sides. The extraction gives 11.9 fF of wiring on each OTA input.
+
+.. figure:: plots/illa_network_layout.png
+
+   Drawn feedback network, string P and its shunts on the left and string N
+   on the right, drawn by layout/png.py from the GDS of ``make layout``.
 
 Limitations
 -----------

@@ -348,6 +348,27 @@ Fix
    rounded to the grid, which extracts 0.003% long. The schematic carries the
    bent resistor with the PCell's l per stripe and b = 7.
 
+Network layout traps
+--------------------
+
+Symptom
+   The first drawn network failed DRC with off-grid GatPoly and Cont, broken
+   ContBar and SalBlock spacing on the trim stripes, and Cnt.g on the gates of
+   the switch drivers. With the tap switches widened to 8 fingers, LVS found
+   their gates open.
+
+Cause
+   A trim of an odd number of grid steps (6.825 um) centred on the column's
+   axis puts its ends half a grid step off. The drivers' single 0.13 um finger
+   is narrower than a gate contact. The gate and tap vias were placed at the
+   ends of the switch's outline, which a wider switch's gate bar does not reach.
+
+Fix
+   Each stripe is centred to the nearest grid step, so a trim sits 2.5 nm off
+   the axis. A lone finger's gate bar is widened to hold its contact, which
+   leaves the OTA and CMFB unchanged. The vias are placed on the pin bars
+   themselves, and switches of 4 to 16 fingers pass DRC and LVS.
+
 Extracted Wave units
 --------------------
 

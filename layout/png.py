@@ -49,8 +49,10 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="PNG of GDS top cells side by side")
     parser.add_argument("gds", type=Path, nargs="+")
     parser.add_argument("out", type=Path)
+    parser.add_argument("--size", default="1600x900", help="picture width and height in pixels, as WxH")
     arguments = parser.parse_args(argv)
-    picture(arguments.gds, arguments.out)
+    width, height = (int(value) for value in arguments.size.split("x"))
+    picture(arguments.gds, arguments.out, width, height)
     return 0
 
 

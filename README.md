@@ -33,7 +33,7 @@ doc/datasheet.rst is the datasheet: pins and levels, gain settings, the gain con
 | illa_bias | circuit/illa_bias.spice | vdd vss ibias_ota vbp | Beta multiplier (constant gm, rppd), start-up branch, PMOS current output into the OTA's tail diode |
 | illa_ota | circuit/illa_ota.spice | vdd vss in_p in_n out_p out_n ibias vbp vcmfb vbc vbn | Two-stage Miller OTA: Wave NMOS pair and Wave tail mirror into a folded cascode (PMOS folding sources and cascodes, NMOS sinks partly on vcmfb), NMOS common-source second stage with PMOS loads, cap_cmim Cc with rppd Rz, cascode and sink bias |
 | illa_cmfb | circuit/illa_cmfb.spice | vdd vss out_p out_n vcm ibias vbp vbc vbn vcmfb | Output average through two rppd resistors with cap_cmim shunts, replica of one side of the OTA's folded first stage as error amplifier, diode output vcmfb, common-mode start-up clamp |
-| illa_network | circuit/illa_network.spice | vdd vss inp inn out_p out_n in_p in_n sel0 sel6 sel12 | Two compensated tapped rppd strings (4 um wide for matching), six PMOS tap switches with their wells on the taps, their drivers |
+| illa_network | circuit/illa_network.spice | vdd vss inp inn out_p out_n in_p in_n sel0 sel6 sel12 | Two compensated tapped rppd strings of 21 um unit stripes (4 um wide for matching), six PMOS tap switches with their wells on the taps, their drivers |
 | illa_amp | circuit/illa_amp.spice | vdd vss inp inn outp outn vcm sel0 sel6 sel12 | The four analog blocks connected |
 | illa_gainctl | rtl/illa_gainctl.sv | clk rst_n gain[1:0] sel[2:0] | Synchroniser, two-cycle stability filter, make-before-break tap change, reset to 0 dB |
 | illa_pga | circuit/illa_pga.spice | vdd vss inp inn outp outn vcm clk rst_n gain1 gain0 | illa_amp with the gain control synthesised to sg13g2 standard cells |
@@ -53,48 +53,54 @@ The OTA and the CMFB are drawn by layout/illa_ota.py and layout/illa_cmfb.py wit
 
 ![Drawn OTA (left) and CMFB (right)](doc/plots/illa_core_layout.png)
 
+The feedback network is drawn by layout/illa_network.py. Each segment of a string is whole 21 um unit stripes of rppd and at most one trim stripe, which sizing/taps.py sets when it centres the taps. The stripes lie straight and are joined in metal. The P and N stripes alternate down one column with a dummy at each end, so a gradient moves both strings alike, and each string runs as a serpentine through every other stripe. The cmim shunts are stacked beside the column, P on the left and N on the right. The six tap switches, each in its own n-well on its tap, and their drivers sit at the top edge, which faces the OTA inputs. Each tap reaches its switch by the same path on both sides, mirrored about the axis, and in_p and in_n are each one short Metal3 line over three switches. The block is 154.6 um by 237.4 um.
+
+![Drawn feedback network](doc/plots/illa_network_layout.png)
+
 ## Results
 
-The table is the spec/table.md of the `signoff run signoff/illa.toml` that `make signoff` makes on this revision, at six corners: typical, slow_cold, slow_hot, fast_hot, fast_cold and fs_hot_low (fs, 1.08 V, 85 C, bcs passives). The run ends in SIGNOFF PASS. illa_ota and illa_cmfb are simulated from their extracted layouts, and illa_bias, illa_network and the gain control's kit cells from their schematics, which is why signoff labels each analog status "on the schematic". The model row compares the Verilog-A model with those transistors, the two logic rows come from the RTL, and the slack and violation rows from the routed gain control. CI makes the same run. doc/datasheet.rst gives every row at every corner.
+The table is the spec/table.md of the `signoff run signoff/illa.toml` that `make signoff` makes on this revision, at six corners: typical, slow_cold, slow_hot, fast_hot, fast_cold and fs_hot_low (fs, 1.08 V, 85 C, bcs passives). The run ends in SIGNOFF PASS. illa_ota, illa_cmfb and illa_network are simulated from their extracted layouts, and illa_bias and the gain control's kit cells from their schematics, which is why signoff labels each analog status "on the schematic". The model row compares the Verilog-A model with those transistors, the two logic rows come from the RTL, and the slack and violation rows from the routed gain control. CI makes the same run. doc/datasheet.rst gives every row at every corner.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Gain of the 0 dB step at 100 kHz | at least -0.15, at most 0.15 | 0.017494 | dB | slow_hot | -0.017194 | 0.017494 | met on the schematic |
-| Gain of the 6 dB step at 100 kHz | at least 5.871, at most 6.15 | 6.0345 | dB | slow_hot | 5.9867 | 6.0345 | met on the schematic |
+| Gain of the 0 dB step at 100 kHz | at least -0.15, at most 0.15 | -0.01634 | dB | fs_hot_low | -0.01634 | 0.015635 | met on the schematic |
+| Gain of the 6 dB step at 100 kHz | at least 5.871, at most 6.15 | 6.0346 | dB | slow_hot | 5.9867 | 6.0346 | met on the schematic |
 | Gain of the 12 dB step at 100 kHz | at least 11.892, at most 12.15 | 12.059 | dB | slow_hot | 11.984 | 12.059 | met on the schematic |
-| -3 dB bandwidth of the 12 dB step | at least 10 | 15.789 | MHz | slow_hot | 15.789 | 29.546 | met on the schematic |
-| Supply to differential output rejection at 1 MHz, 12 dB step, worst mismatch sample | at least 40 | 63.264 | dB | slow_hot sample 5 | 63.264 | 88.295 | met on the schematic |
-| THD at 0.8 Vppd output and 1 MHz, 12 dB step | at most -50 | -69.765 | dBc | slow_hot | -93.848 | -69.765 | met on the schematic |
-| Input-referred noise at 1 MHz, 12 dB step, source resistance included | at most 20 | 19.003 | nV/rtHz | typical | 19.003 | 19.003 | met on the schematic |
-| Differential loop phase margin at the 0 dB step | at least 55 | 62.258 | deg | fs_hot_low | 62.258 | 66.663 | met on the schematic |
-| Common-mode loop phase margin | at least 50 | 57.21 | deg | fs_hot_low | 57.21 | 64.64 | met on the schematic |
+| -3 dB bandwidth of the 12 dB step | at least 10 | 16.08 | MHz | slow_hot | 16.08 | 30.065 | met on the schematic |
+| Supply to differential output rejection at 1 MHz, 12 dB step, worst mismatch sample | at least 40 | 63.382 | dB | slow_hot sample 5 | 63.382 | 95.571 | met on the schematic |
+| THD at 0.8 Vppd output and 1 MHz, 12 dB step | at most -50 | -69.648 | dBc | slow_hot | -93.601 | -69.648 | met on the schematic |
+| Input-referred noise at 1 MHz, 12 dB step, source resistance included | at most 20 | 19.005 | nV/rtHz | typical | 19.005 | 19.005 | met on the schematic |
+| Differential loop phase margin at the 0 dB step | at least 55 | 62.157 | deg | fs_hot_low | 62.157 | 66.527 | met on the schematic |
+| Common-mode loop phase margin | at least 50 | 57.296 | deg | fs_hot_low | 57.296 | 64.661 | met on the schematic |
 | Supply power | at most 3 | 1.2926 | mW | typical | 1.2926 | 1.2926 | met on the schematic |
-| Worst step gain error of a 1 MHz tone, whole circuit with its logic | at most 0.15 | 0.012844 | dB | typical | 0.012844 | 0.012844 | met on the schematic |
-| Worst step gain error of a 1 MHz tone, whole circuit with its logic, every corner | at most 0.25 | 0.05862 | dB | fs_hot_low | 0.012844 | 0.05862 | met on the schematic |
+| Worst step gain error of a 1 MHz tone, whole circuit with its logic | at most 0.15 | 0.0076757 | dB | typical | 0.0076757 | 0.0076757 | met on the schematic |
+| Worst step gain error of a 1 MHz tone, whole circuit with its logic, every corner | at most 0.25 | 0.054541 | dB | fs_hot_low | 0.0076757 | 0.054541 | met on the schematic |
 | Time from the supply reaching its corner value until the bias current and the output common mode last enter 10% of their final values, or 0 if that was earlier | at most 10 | 0 | us | typical tramp=1e-06 | 0 | 0 | met on the schematic |
-| Largest difference between the Verilog-A model's step gain and the transistors' at 100 kHz | at most 0.1 | 0.002843 | dB | fs_hot_low | 0.001565 | 0.002843 | met on the schematic |
+| Largest difference between the Verilog-A model's step gain and the transistors' at 100 kHz | at most 0.1 | 0.002843 | dB | fs_hot_low | 0.001567 | 0.002843 | met on the schematic |
 | Failures of the self-checking logic testbench against its reference model | at most 0 | 0 |  | typical | 0 | 0 | met |
 | Outputs still unknown after reset, in Icarus | at most 0 | 0 |  | typical | 0 | 0 | met |
 | Worst setup or hold slack of the routed logic at the slow corner, 5% derate | at least 0 | 0.3553 | ns | typical | 0.3553 | 0.3553 | met |
 | Worst setup or hold slack of the routed logic at the fast corner, 5% derate | at least 0 | 0.1169 | ns | typical | 0.1169 | 0.1169 | met |
 | Routing and design-rule violations of the routed logic | at most 0 | 0 |  | typical | 0 | 0 | met |
-| Input-referred offset sigma at the 12 dB step, no trim | at most 2 | 0.99893 | mV | typical, sigma of 30 samples | 0.99893 | 0.99893 | met on the schematic (stretch) |
-| Output spur from a 50 mV, 50 MHz square wave with 200 ps edges on the supply, against a 0.8 Vppd output | at most -60 | -78.011 | dBc | typical sample 3 | -81.392 | -78.011 | met on the schematic (stretch) |
-| Largest distance of the output common mode from vcm over the three steps | at most 10 | 2.7873 | mV | fs_hot_low | 0.18293 | 2.7873 | met on the schematic |
-| Open-loop DC gain of the OTA under the feedback string and 2 pF | at least 62 | 63.191 | dB | fs_hot_low | 63.191 | 68.745 | met on the schematic |
+| Input-referred offset sigma at the 12 dB step, no trim | at most 2 | 0.99948 | mV | typical, sigma of 30 samples | 0.99948 | 0.99948 | met on the schematic (stretch) |
+| Output spur from a 50 mV, 50 MHz square wave with 200 ps edges on the supply, against a 0.8 Vppd output | at most -60 | -78.481 | dBc | typical sample 3 | -81.941 | -78.481 | met on the schematic (stretch) |
+| Largest distance of the output common mode from vcm over the three steps | at most 10 | 2.7872 | mV | fs_hot_low | 0.18293 | 2.7872 | met on the schematic |
+| Open-loop DC gain of the OTA under the feedback string and 2 pF | at least 62 | 63.192 | dB | fs_hot_low | 63.192 | 68.75 | met on the schematic |
 
 The core rows at each corner, from the values.csv of the same run:
 
 | Row | typical | slow_cold | slow_hot | fast_hot | fast_cold | fs_hot_low |
 |---|---|---|---|---|---|---|
-| Open-loop gain (dB) | 66.18 | 66.16 | 63.59 | 65.47 | 68.75 | 63.19 |
+| Open-loop gain (dB) | 66.18 | 66.16 | 63.59 | 65.48 | 68.75 | 63.19 |
 | 12 dB step (dB) | 12.03 | 12.06 | 12.06 | 11.99 | 11.99 | 11.98 |
-| Loop margin (deg) | 65.8 | 65.75 | 66.66 | 64.3 | 64.36 | 62.26 |
-| CM margin (deg) | 61.32 | 64.64 | 62.86 | 57.34 | 58.76 | 57.21 |
+| Loop margin (deg) | 65.7 | 65.66 | 66.53 | 64.22 | 64.31 | 62.16 |
+| CM margin (deg) | 61.38 | 64.66 | 62.91 | 57.43 | 58.83 | 57.3 |
 | Output CM error (mV) | 0.8055 | 0.1829 | 2.211 | 2.115 | 0.4718 | 2.787 |
 | Model error (dB) | 0.0021 | 0.0024 | 0.0028 | 0.0021 | 0.0016 | 0.0028 |
 
 The drawn core alone (`signoff run signoff/illa_core.toml`) matches its schematics in LVS, is clean in DRC except the Gat.f items of its Wave gates, and gives a common-mode margin of 57.9 to 65.7 degrees on its extracted netlist. Its area is 26,780 um^2 for the OTA and 14,481 um^2 for the CMFB. That run ends in SIGNOFF OPEN, because the kit's extra DRC rule Gat.f flags every bent gate on Activ, which every Wave unit is. Those items stand in signoff/pending with a 'tool:' reason, and tests/test_layout_blocks.py checks that every Gat.f marker lies on a Wave gate. Nothing else is pending.
+
+The drawn network alone (`signoff run signoff/illa_blocks.toml`) matches its schematic in LVS, is clean in DRC, and ends in SIGNOFF PASS. Its row is the 12 dB ratio of each extracted string, read through the closed switch with the 200 ohm source in series: 12.006 to 12.089 dB over the six corners, inside limits of 11.925 to 12.165 dB. Those limits are the gain12 row's raised by the OTA's finite-gain loss at the corners (0.017 to 0.031 dB), so a ratio inside them keeps the 12 dB step in its own limits. The ratio spreads by 0.08 dB because the fixed source resistance does not follow the rppd's corners. The extraction gives 11.9 fF of wiring on each of in_p and in_n, and the block's area is 36,733 um^2.
 
 ## Model
 
@@ -113,8 +119,9 @@ Each fault is a patch under tests/faults/ that signoff applies to a copy of the 
 | Fault | Slip | Caught by |
 |---|---|---|
 | cmfb_inputs_swapped | the CMFB error pair's inputs exchanged in the schematic, so the common-mode loop turns positive | output_cm in signoff/illa.toml |
-| string_segment_length | the second segment of both strings drawn with the third segment's length, which moves the model's fitted string (rp2 from 3,199 to 3,996 ohm at typical, doc/runs/fault_model_parameter.txt) | gain6 in signoff/illa.toml |
+| string_segment_length | the trim stripe of the second segment of both strings drawn with the third segment's trim length, which moves the model's fitted string (rp2 from 3,199 to 3,996 ohm at typical, doc/runs/fault_model_parameter.txt) | gain6 in signoff/illa.toml |
 | wave_apothems_on_radii | every Wave unit drawn with its octagon apothems on the channel radii, about 6% wide | LVS in signoff/illa_core.toml |
+| network_trims_at_unit | every stripe of string N drawn from the unit stripe, so its four trims come out 21 um long and its 12 dB ratio falls to 11.13 dB | ratio12 in signoff/illa_blocks.toml |
 | make_before_break_dropped | the new tap replaces the old one at the same clock edge, with no overlap cycle | logic_bench in signoff/illa.toml |
 
 ## Recorded runs
@@ -127,8 +134,8 @@ You need the tools of this machine on PATH (ngspice 45 with d_cosim, Yosys with 
 
 ```
 make signoff    # synthesise the logic, compile the model, build the gm/ID tables, draw the core,
-                # then signoff run on
-                # signoff/illa_core.toml and signoff/illa.toml
+                # then signoff run on signoff/illa_core.toml,
+                # signoff/illa_blocks.toml and signoff/illa.toml
 make test       # the same build, the RTL self-check in Icarus, then pytest
 ```
 
@@ -141,12 +148,12 @@ To run one bench at one corner while you work, use `signoff sim signoff/illa.tom
 | Path | Contents |
 |---|---|
 | circuit/ | the analog blocks and levels, hand-written SPICE |
-| layout/ | the gdstk scripts of the drawn OTA and CMFB, the Wave unit, placement and routing, the Gat.f check and the layout picture |
+| layout/ | the gdstk scripts of the drawn OTA, CMFB and network, the Wave unit, placement and routing, the Gat.f check and the layout picture |
 | rtl/ | the gain control, its Yosys script and the netlister that turns the mapped cells into a SPICE subcircuit |
 | sizing/ | gm/ID tables from ngspice sweeps (gmid.py), Wave geometry (wave.py), tap centring (taps.py) and the recorded runs (crossings.py, gain_mismatch.py, noise_density.py) |
 | benches/ | one ngspice deck a specification row, shared includes, measure.py for the transient figures, the model bench (model.py) and the logic bench (logic.py with its stimulus, checker, d_cosim wrapper and reset test) |
 | model/ | the Verilog-A model (illa_amp.va), its parameter fit (fit.py) and the long-spectrum generator (spectrum.py) |
 | flow/ | the OpenROAD flow script of the gain control, its configuration, constraints, timing script and report reader |
-| signoff/ | illa.toml and illa_core.toml, the locked copies illa.limits.toml and illa_core.limits.toml, and pending |
+| signoff/ | illa.toml, illa_core.toml and illa_blocks.toml, the locked copies illa.limits.toml and illa_core.limits.toml, and pending |
 | tests/ | pytest tests, the RTL self-check, test inputs in tests/cases/, and the planted faults in tests/faults/ |
-| doc/ | datasheet.rst with its generated datasheet_results.rst (doc/results.py), design_review.rst, design_notes.rst, runs/ (recorded runs), plots/gmid.png (sizing/gmid.py), plots/illa_core_layout.png (layout/png.py), and plots/gain_vs_frequency.png, thd_vs_amplitude.png and noise_density.png (doc/plots.py) |
+| doc/ | datasheet.rst with its generated datasheet_results.rst (doc/results.py), design_review.rst, design_notes.rst, runs/ (recorded runs), plots/gmid.png (sizing/gmid.py), plots/illa_core_layout.png and illa_network_layout.png (layout/png.py), and plots/gain_vs_frequency.png, thd_vs_amplitude.png and noise_density.png (doc/plots.py) |
