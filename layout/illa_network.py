@@ -274,10 +274,10 @@ class Network:
             middle = (pads["plus"][0] + pads["plus"][2]) / 2
             bottom = snap(top - height(part))
             self.block.place(name, part, snap(centre - middle + part.box[0]), bottom, terminals(self.devices[name]))
-            levels.append(snap(top - 1.0))
+            levels.append(self.middle(pads["plus"]) + bottom - part.box[1])
+            last = self.middle(pads["minus"]) + bottom - part.box[1]
             top = bottom
-        levels.append(snap(top + 1.0))
-        return centre, levels
+        return centre, [snap(level) for level in levels + [last]]
 
     # Switches and drivers
 
