@@ -81,7 +81,17 @@ LAYOUT_SOURCES = layout/place.py layout/parts.py layout/route.py layout/wave.py 
 
 .PHONY: layout layout-png
 
-layout: deps build/gds/illa_ota.gds build/gds/illa_cmfb.gds build/gds/illa_bias.gds build/gds/illa_network.gds
+BLOCKS = illa_bias illa_ota illa_cmfb illa_network
+
+layout: deps $(BLOCKS:%=build/gds/%.gds) build/gds/illa_amp.gds build/gds/illa_amp.spice
+
+# top cell from the drawn blocks, and its schematic with the blocks' subcircuits for LVS
+build/gds/illa_amp.gds: layout/illa_amp.py $(BLOCKS:%=build/gds/%.gds)
+	$(PYTHON) layout/illa_amp.py --out $@
+
+build/gds/illa_amp.spice: circuit/illa_amp.spice $(BLOCKS:%=circuit/%.spice)
+	{ echo "* ILLA amplifier with its blocks, joined by make from circuit/"; \
+	  for block in $(BLOCKS) illa_amp; do echo; cat circuit/$$block.spice; done; } > $@
 
 build/gds/illa_ota.gds: circuit/illa_ota.spice layout/illa_ota.py $(LAYOUT_SOURCES)
 	$(PYTHON) layout/illa_ota.py --out $@

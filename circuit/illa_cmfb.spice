@@ -7,8 +7,8 @@
 * pair's gate capacitance, so the common-mode response to vcm peaks by under 1 dB.
 XRA out_p avg vss rppd w=0.5u l=35.36385135u b=7
 XRB out_n avg vss rppd w=0.5u l=35.36385135u b=7
-XCA out_p avg cap_cmim w=30u l=30u
-XCB out_n avg cap_cmim w=30u l=30u
+XCA out_p avg cap_cmim w=36u l=36u
+XCB out_n avg cap_cmim w=36u l=36u
 
 * replica of one side of the OTA's folded first stage
 * The tail copies the OTA tail's ten Wave units on the same gate, the pair copies the OTA's

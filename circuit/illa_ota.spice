@@ -79,9 +79,9 @@ XMDN vbo vbn vss vss sg13_lv_nmos w=4u l=2u
 
 * Miller compensation, Cc 2.65 pF for the pair's larger gm and the CMFB's shunts on the
 * outputs, Rz above 1/gm of the second stage
-XCC1 o1n zp cap_cmim w=42u l=42u
+XCC1 o1n zp cap_cmim w=44u l=44u
 XRZ1 zp out_p vss rppd w=2u l=4u
-XCC2 o1p zn cap_cmim w=42u l=42u
+XCC2 o1p zn cap_cmim w=44u l=44u
 XRZ2 zn out_n vss rppd w=2u l=4u
 
 .ends illa_ota

@@ -396,10 +396,14 @@ class Network:
                     pins = taps[switch]
                     jog = jog_rows[self.role[f"switch{side}"].index(switch)]
                     riser = self.outer_end(pins["d"], sign)
+                    # A riser that falls next to the column shares its via, or the two cuts would crowd
+                    if abs(riser - x) < r.VIA + r.VIA_SPACE and pins["d"][0] + VIA_PAD <= x <= pins["d"][2] - VIA_PAD:
+                        riser = x
                     ends.append(jog)
                     self.wires.via(x, jog, "M3", "M4", node)
                     self.wires.line("M4", (x, jog), (riser, jog), node)
-                    self.wires.via(riser, jog, "M3", "M4", node)
+                    if riser != x:
+                        self.wires.via(riser, jog, "M3", "M4", node)
                     self.wires.line("M3", (riser, jog), (riser, self.middle(pins["d"])), node, over=VIA_PAD)
                     self.wires.via(riser, self.middle(pins["d"]), "M2", "M3", node)
                     self.block.label(node, (x + riser) / 2, jog, "M4")
