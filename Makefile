@@ -89,9 +89,17 @@ layout: deps $(BLOCKS:%=build/gds/%.gds) build/gds/illa_amp.gds build/gds/illa_a
 build/gds/illa_amp.gds: layout/illa_amp.py $(BLOCKS:%=build/gds/%.gds)
 	$(PYTHON) layout/illa_amp.py --out $@
 
+# The top cell's wiring is drawn, so the estimated wire loads of circuit/illa_amp.spice stay out.
 build/gds/illa_amp.spice: circuit/illa_amp.spice $(BLOCKS:%=circuit/%.spice)
-	{ echo "* ILLA amplifier with its blocks, joined by make from circuit/"; \
-	  for block in $(BLOCKS) illa_amp; do echo; cat circuit/$$block.spice; done; } > $@
+	{ echo "* ILLA amplifier with its blocks, joined by make from circuit/ without the top-level wire loads"; \
+	  for block in $(BLOCKS); do echo; cat circuit/$$block.spice; done; \
+	  echo; grep -v cparasitic circuit/illa_amp.spice; } > $@
+
+# Record the top-level wiring capacitance from the extractions
+.PHONY: top-wiring
+
+top-wiring: layout
+	$(PYTHON) sizing/wire_loads.py
 
 build/gds/illa_ota.gds: circuit/illa_ota.spice layout/illa_ota.py $(LAYOUT_SOURCES)
 	$(PYTHON) layout/illa_ota.py --out $@

@@ -13,6 +13,22 @@ xota vdd 0 gp gn outp outn ibias_ota vbp vcmfb vbc vbn illa_ota
 xcmfb vdd 0 outp outn vcm ibias_ota vbp vbc vbn vcmfb_c illa_cmfb
 xnet vdd 0 inp inn outp outn tp tn sel0 sel6 sel12 illa_network
 
+* top-level wiring of circuit/illa_amp.spice
+* Half of each OTA input's and of vcmfb's load sits on either side of its injection point,
+* so the opened loops carry the same wiring as the closed amplifier.
+xcw1a gp 0 cparasitic c=2.5f
+xcw1b tp 0 cparasitic c=2.5f
+xcw2a gn 0 cparasitic c=2.5f
+xcw2b tn 0 cparasitic c=2.5f
+xcw3 outp 0 cparasitic c=29.5f
+xcw4 outn 0 cparasitic c=29.5f
+xcw5 ibias_ota 0 cparasitic c=17f
+xcw6 vbp 0 cparasitic c=16f
+xcw7 vbn 0 cparasitic c=11f
+xcw8 vbc 0 cparasitic c=9.5f
+xcw9a vcmfb 0 cparasitic c=5f
+xcw9b vcmfb_c 0 cparasitic c=5f
+
 * injection sources, all off until a run turns one on
 vip gp tp dc 0 ac 0
 vin gn tn dc 0 ac 0
