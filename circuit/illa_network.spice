@@ -13,13 +13,13 @@
 XRP1_1 inp p1_1 vss rppd w=4u l=21.000u
 XRP1_2 p1_1 p1_2 vss rppd w=4u l=21.000u
 XRP1_3 p1_2 p1_3 vss rppd w=4u l=21.000u
-XRP1_T p1_3 tp12 vss rppd w=4u l=6.825u
+XRP1_T p1_3 tp12 vss rppd w=4u l=6.850u
 XRP2_1 tp12 p2_1 vss rppd w=4u l=21.000u
 XRP2_2 p2_1 p2_2 vss rppd w=4u l=21.000u
-XRP2_T p2_2 tp6 vss rppd w=4u l=6.555u
+XRP2_T p2_2 tp6 vss rppd w=4u l=6.540u
 XRP3_1 tp6 p3_1 vss rppd w=4u l=21.000u
 XRP3_2 p3_1 p3_2 vss rppd w=4u l=21.000u
-XRP3_T p3_2 tp0 vss rppd w=4u l=18.845u
+XRP3_T p3_2 tp0 vss rppd w=4u l=18.840u
 XRP4_1 tp0 p4_1 vss rppd w=4u l=21.000u
 XRP4_2 p4_1 p4_2 vss rppd w=4u l=21.000u
 XRP4_3 p4_2 p4_3 vss rppd w=4u l=21.000u
@@ -28,19 +28,19 @@ XRP4_5 p4_4 p4_5 vss rppd w=4u l=21.000u
 XRP4_6 p4_5 p4_6 vss rppd w=4u l=21.000u
 XRP4_7 p4_6 p4_7 vss rppd w=4u l=21.000u
 XRP4_8 p4_7 p4_8 vss rppd w=4u l=21.000u
-XRP4_T p4_8 out_n vss rppd w=4u l=14.865u
+XRP4_T p4_8 out_n vss rppd w=4u l=14.855u
 
 * string N, input pin to out_p
 XRN1_1 inn n1_1 vss rppd w=4u l=21.000u
 XRN1_2 n1_1 n1_2 vss rppd w=4u l=21.000u
 XRN1_3 n1_2 n1_3 vss rppd w=4u l=21.000u
-XRN1_T n1_3 tn12 vss rppd w=4u l=6.825u
+XRN1_T n1_3 tn12 vss rppd w=4u l=6.850u
 XRN2_1 tn12 n2_1 vss rppd w=4u l=21.000u
 XRN2_2 n2_1 n2_2 vss rppd w=4u l=21.000u
-XRN2_T n2_2 tn6 vss rppd w=4u l=6.555u
+XRN2_T n2_2 tn6 vss rppd w=4u l=6.540u
 XRN3_1 tn6 n3_1 vss rppd w=4u l=21.000u
 XRN3_2 n3_1 n3_2 vss rppd w=4u l=21.000u
-XRN3_T n3_2 tn0 vss rppd w=4u l=18.845u
+XRN3_T n3_2 tn0 vss rppd w=4u l=18.840u
 XRN4_1 tn0 n4_1 vss rppd w=4u l=21.000u
 XRN4_2 n4_1 n4_2 vss rppd w=4u l=21.000u
 XRN4_3 n4_2 n4_3 vss rppd w=4u l=21.000u
@@ -49,17 +49,17 @@ XRN4_5 n4_4 n4_5 vss rppd w=4u l=21.000u
 XRN4_6 n4_5 n4_6 vss rppd w=4u l=21.000u
 XRN4_7 n4_6 n4_7 vss rppd w=4u l=21.000u
 XRN4_8 n4_7 n4_8 vss rppd w=4u l=21.000u
-XRN4_T n4_8 out_p vss rppd w=4u l=14.865u
+XRN4_T n4_8 out_p vss rppd w=4u l=14.855u
 
 * shunts for a 15 ns time constant on every segment
-XCP1 inp tp12 cap_cmim w=46.60u l=46.60u
+XCP1 inp tp12 cap_cmim w=46.59u l=46.59u
 XCP2 tp12 tp6 cap_cmim w=55.86u l=55.86u
-XCP3 tp6 tp0 cap_cmim w=49.97u l=49.97u
-XCP4 tp0 out_n cap_cmim w=28.80u l=28.80u
-XCN1 inn tn12 cap_cmim w=46.60u l=46.60u
+XCP3 tp6 tp0 cap_cmim w=49.98u l=49.98u
+XCP4 tp0 out_n cap_cmim w=28.81u l=28.81u
+XCN1 inn tn12 cap_cmim w=46.59u l=46.59u
 XCN2 tn12 tn6 cap_cmim w=55.86u l=55.86u
-XCN3 tn6 tn0 cap_cmim w=49.97u l=49.97u
-XCN4 tn0 out_p cap_cmim w=28.80u l=28.80u
+XCN3 tn6 tn0 cap_cmim w=49.98u l=49.98u
+XCN4 tn0 out_p cap_cmim w=28.81u l=28.81u
 
 * tap switches, n-well on the tap so the 0.7 V tap sees no body effect
 * 60u/0.13u gives about 170 ohm at 0.7 V of gate drive, so the closed switch adds
