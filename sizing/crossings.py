@@ -46,6 +46,7 @@ BENCHES = [
     ("openloop", None),
     ("cmloop", None),
     ("outcm", None),
+    ("noise", None),
 ]
 
 

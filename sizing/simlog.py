@@ -175,6 +175,12 @@ def rows_by_figure(rows, bench):
 def netlist_origin(text, cells):
     """Sentence naming which cells a signoff sim run took from schematics and which from layouts."""
     found = re.findall(r"^Not a sign-off\. Schematic of (.+?); runs in ", text, re.M)
+    drawn_only = re.findall(r"^Not a sign-off\. Configured netlists; runs in ", text, re.M)
+    if drawn_only and found:
+        raise SimLogError("runs used different netlists: some took schematics and some none")
+    if drawn_only:
+        # signoff names no schematic, so every cell came from its layout
+        return f"{', '.join(cells)} are simulated from their extracted layouts."
     if not found:
         raise SimLogError("signoff sim printed no netlist line")
     if len(set(found)) != 1:

@@ -163,3 +163,18 @@ def test_config_cells_reads_library(tmp_path):
     (tmp_path / "b.toml").write_text('kind = "models"\n')
     with pytest.raises(simlog.SimLogError):
         simlog.config_cells("b.toml", tmp_path)
+
+
+def test_netlist_origin_with_every_cell_drawn():
+    text = "gain typical: gain0_db=0.01\nNot a sign-off. Configured netlists; runs in build/x/spec\n"
+    sentence = simlog.netlist_origin(text, CELLS)
+    print(sentence)
+    assert sentence.startswith(", ".join(CELLS))
+    assert "extracted layouts" in sentence and "schematic" not in sentence
+
+
+def test_netlist_origin_refuses_drawn_and_schematic_runs_together():
+    mixed = ("Not a sign-off. Configured netlists; runs in a\n"
+             "Not a sign-off. Schematic of illa_bias; runs in b\n")
+    with pytest.raises(simlog.SimLogError):
+        simlog.netlist_origin(mixed, CELLS)
