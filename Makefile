@@ -57,9 +57,11 @@ flow:
 test: deps all logic-check
 	$(PYTHON) -m pytest tests
 
+# every configuration in signoff/, drawn blocks first
+CONFIGS = signoff/illa_core.toml signoff/illa_blocks.toml signoff/illa_top.toml signoff/illa.toml
+
 signoff: deps all layout
-	signoff run signoff/illa_core.toml; core=$$?; signoff run signoff/illa_blocks.toml; blocks=$$?; \
-	  signoff run signoff/illa.toml; amp=$$?; test $$core -eq 0 -a $$blocks -eq 0 -a $$amp -eq 0
+	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 clean:
 	rm -rf build
@@ -116,6 +118,7 @@ build/gds/illa_network.gds: circuit/illa_network.spice layout/illa_network.py $(
 layout-png: layout
 	$(PYTHON) layout/png.py build/gds/illa_ota.gds build/gds/illa_cmfb.gds doc/plots/illa_core_layout.png
 	$(PYTHON) layout/png.py build/gds/illa_network.gds doc/plots/illa_network_layout.png --size 700x1000
+	$(PYTHON) layout/png.py build/gds/illa_amp.gds doc/plots/illa_amp_layout.png --size 700x940
 
 # Run 30 mismatch samples of the output common mode
 outcm-mismatch: layout

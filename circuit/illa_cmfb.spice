@@ -26,7 +26,7 @@ XT9 ctailb ibias vss vss sg13_lv_nmos w=21.56u l=0.9u ng=1 as=20.66p ad=20.66p p
 XT10 ctailb ibias vss vss sg13_lv_nmos w=21.56u l=0.9u ng=1 as=20.66p ad=20.66p ps=20.82u pd=20.82u
 
 * error pair, four Wave units a side like the OTA's, so the tails see the same Vds
-* XRD (6.2k) splits the tail and holds the common-mode crossover near 10 MHz.
+* XRD (3.9k) splits the tail and sets the common-mode crossover below the differential one.
 XM3A fa avg ctaila vss sg13_lv_nmos w=25.15u l=1.05u ng=1 as=26.78p ad=26.78p ps=23.87u pd=23.87u
 XM3B fa avg ctaila vss sg13_lv_nmos w=25.15u l=1.05u ng=1 as=26.78p ad=26.78p ps=23.87u pd=23.87u
 XM3C fa avg ctaila vss sg13_lv_nmos w=25.15u l=1.05u ng=1 as=26.78p ad=26.78p ps=23.87u pd=23.87u
@@ -35,7 +35,7 @@ XM4A fb vcm ctailb vss sg13_lv_nmos w=25.15u l=1.05u ng=1 as=26.78p ad=26.78p ps
 XM4B fb vcm ctailb vss sg13_lv_nmos w=25.15u l=1.05u ng=1 as=26.78p ad=26.78p ps=23.87u pd=23.87u
 XM4C fb vcm ctailb vss sg13_lv_nmos w=25.15u l=1.05u ng=1 as=26.78p ad=26.78p ps=23.87u pd=23.87u
 XM4D fb vcm ctailb vss sg13_lv_nmos w=25.15u l=1.05u ng=1 as=26.78p ad=26.78p ps=23.87u pd=23.87u
-XRD ctaila ctailb vss rppd w=1u l=24u
+XRD ctaila ctailb vss rppd w=1u l=15u
 
 * folding sources and cascodes, as in the OTA
 XP1 fa vbp vdd vdd sg13_lv_pmos w=44u l=2u ng=6

@@ -13,6 +13,7 @@ RUNS = ROOT / "doc/runs"
 GAIN_TABLE = RUNS / "model_spectrum_gain.csv"
 DISTORTION_TABLE = RUNS / "model_spectrum_distortion.csv"
 NOISE_RECORD = RUNS / "noise_density.txt"
+NOISE_BEFORE = RUNS / "noise_density_before.txt"
 
 STEPS = ("gain0", "gain6", "gain12")
 LABELS = {"gain0": "0 dB", "gain6": "6 dB", "gain12": "12 dB"}
@@ -210,14 +211,18 @@ def plot_noise(plt, path):
     from matplotlib import ticker
 
     frequency, density = read_noise()
+    before_frequency, before = read_noise(NOISE_BEFORE)
     figure, axes = new_figure(plt)
-    axes.loglog(frequency, density, color="tab:blue", linewidth=1.2)
+    axes.loglog(before_frequency, before, color="tab:grey", linestyle="--", linewidth=1.2,
+                label="before the noise work (two pair units a side)")
+    axes.loglog(frequency, density, color="tab:blue", linewidth=1.2, label="as drawn (four pair units a side)")
+    axes.legend(fontsize=7, loc="upper right")
     axes.yaxis.set_major_locator(ticker.LogLocator(subs=(1.0, 2.0, 5.0)))
     axes.yaxis.set_major_formatter(ticker.FormatStrFormatter("%g"))
     axes.yaxis.set_minor_formatter(ticker.NullFormatter())
     axes.set_xlabel("frequency (Hz)")
     axes.set_ylabel("input noise density (nV/rtHz)")
-    axes.set_title("Input noise at 12 dB, transistors with extracted OTA and CMFB (typical)", fontsize=10)
+    axes.set_title("Input noise at 12 dB, transistors from extracted layouts (typical)", fontsize=10)
     save(figure, path)
 
 
