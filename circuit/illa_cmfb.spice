@@ -3,7 +3,7 @@
 .subckt illa_cmfb vdd vss out_p out_n vcm ibias vbp vbc vbn vcmfb
 
 * output average, 150k a side
-* The 1.35 pF shunts keep the average's high-frequency ratio close to one against the error
+* The 1.94 pF shunts keep the average's high-frequency ratio close to one against the error
 * pair's gate capacitance, so the common-mode response to vcm peaks by under 1 dB.
 XRA out_p avg vss rppd w=0.5u l=35.36385135u b=7
 XRB out_n avg vss rppd w=0.5u l=35.36385135u b=7

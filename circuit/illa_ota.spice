@@ -77,7 +77,7 @@ XM12 out_n vbo vdd vdd sg13_lv_pmos w=480u l=1u ng=48
 XMD vbo vbo vdd vdd sg13_lv_pmos w=16u l=1u ng=2
 XMDN vbo vbn vss vss sg13_lv_nmos w=4u l=2u
 
-* Miller compensation, Cc 2.65 pF for the pair's larger gm and the CMFB's shunts on the
+* Miller compensation, Cc 2.9 pF for the pair's larger gm and the CMFB's shunts on the
 * outputs, Rz above 1/gm of the second stage
 XCC1 o1n zp cap_cmim w=44u l=44u
 XRZ1 zp out_p vss rppd w=2u l=4u

@@ -5,7 +5,7 @@ ILLA is a fully differential programmable-gain amplifier for the readout
 channel of a dosimeter chip on IHP SG13G2. It takes the differential output of
 the sensor's transimpedance stage through 200 ohm per side and drives the
 on-chip ADC, 2 pF per output, at a gain of 0, 6 or 12 dB. It runs from a 1.08
-to 1.32 V supply over -40 to 85 C and draws about 1.3 mW. The input pair and
+to 1.32 V supply over -40 to 85 C and draws about 1.6 mW. The input pair and
 the tail mirror of its OTA are Wave (S-gate) MOSFETs, a layout for hardness by
 design that is symmetric where an annular gate is not ("Mitigating MOSFET
 Radiation Effects by Using the Wave Layout in Analog ICs Applications",
@@ -196,9 +196,11 @@ Characteristics
 
 Every figure below comes from the whole ``make signoff`` run that CI also
 makes, run on the sources of this revision on 8 cores. In that run, signoff
-simulates the bias, the OTA and the CMFB from their extracted layouts and the
-network from its schematic, and the whole-circuit rows (tone, power)
-also hold the gain control as the transistors of its kit cells. The model row
+simulates the bias, the OTA, the CMFB and the network from their extracted
+layouts, with the top cell's wiring as estimated loads taken from its
+extraction, and the whole-circuit rows (tone, power) also hold the gain
+control as the transistors of its kit cells. The rows of
+signoff/illa_top.toml run on the whole amplifier extracted from its top cell. The model row
 compares the Verilog-A model with those transistors. The logic rows come from
 the RTL, and the slack and violation rows from the routed gain control. The
 Netlist column names the source of each row. The tables are written by
@@ -312,31 +314,40 @@ falls.
 .. figure:: plots/noise_density.png
 
    Input-referred noise density at the 12 dB step and typical, with the
-   200 ohm source resistors, from the transistors with the OTA and CMFB
-   extracted and the other blocks as schematics (``make noise-density``,
-   record in doc/runs/noise_density.txt). It is 19.0 nV/rtHz at 1 MHz.
+   200 ohm source resistors, from the transistors with every block extracted
+   (``make noise-density``, record in doc/runs/noise_density.txt), beside the
+   record of the design before its noise work (OTA and CMFB extracted,
+   doc/runs/noise_density_before.txt). At 1 MHz it is 16.3 nV/rtHz, against
+   19.0 before.
 
 Layout
 ------
 
 The OTA and the CMFB are drawn by layout/illa_ota.py and layout/illa_cmfb.py
 with gdstk (``make layout``). The Wave input pairs are common-centroid arrays
-with dummies, the tail units sit around their diode, and the rest is
-mirror-symmetric about the same axis.
+(ABAB over BABA) with dummies, the tail units sit around their diode, and the
+rest is mirror-symmetric about the same axis.
 
 The bias is drawn by layout/illa_bias.py. Its four K units stand two on each
 side of their diode in one row with a dummy at each end, and the PMOS diode,
 its copy into the NMOS diode and the two output units share one n-well row,
 also between dummies. The resistor is two straight rppd stripes of
-18.565 um in series, joined at their upper heads on Metal2, so the block is
-no taller than its two rows and the channel between them. The start-up
-devices sit beside the rows.
+18.565 um in series, joined at their upper heads on Metal2.
 
-In ``signoff run signoff/illa_blocks.toml`` the extracted bias feeds
-20.37 uA into a copy of the OTA's tail diode at typical, 12.43 uA at
-slow_cold and 31.08 uA at fast_hot, inside its window of 12 to 32 uA. The
-window is the span of corner currents at which the OTA and CMFB meet every
-row above, rounded out to whole microamperes.
+The network is drawn by layout/illa_network.py. Each segment is whole 21 um
+unit stripes of rppd and one trim stripe, which sizing/taps.py sets when it
+centres the taps on the extracted network. The P and N stripes alternate
+down one column with a dummy at each end, each string a serpentine of
+straight stripes joined in metal. The shunts sit beside the column, and the
+tap switches and their drivers at the edge that faces the OTA inputs, each
+tap's path mirrored about the axis.
+
+The top cell illa_amp (layout/illa_amp.py) stacks the network, the OTA, the
+CMFB and the bias on one axis. Straight Metal5 risers placed by the script
+join each net's tracks in the blocks, and the outputs run beside the network
+to its far end. The top-level wiring is 4.9 fF on each OTA input and 29 fF on
+each output (doc/runs/top_wiring.txt), and circuit/illa_amp.spice carries it
+as loads for the rows of signoff/illa.toml.
 
 .. list-table::
    :header-rows: 1
@@ -344,35 +355,45 @@ row above, rounded out to whole microamperes.
    * - Cell
      - Area (um^2)
    * - illa_ota
-     - 26,780
+     - OTA_AREA
    * - illa_cmfb
-     - 14,481
+     - CMFB_AREA
    * - illa_bias
-     - 1,320
+     - BIAS_AREA
+   * - illa_network
+     - NETWORK_AREA
+   * - illa_amp (the whole amplifier)
+     - AMP_AREA
 
-The areas are signoff's figures from the extracted cells of the same run. The
-network is not drawn yet and no top cell holds the blocks, so the area of the
-whole amplifier is not given.
+The areas are signoff's figures from the extracted cells of the same run.
+
+.. figure:: plots/illa_amp_layout.png
+
+   The drawn amplifier illa_amp, from the bottom: network, OTA, CMFB and
+   bias. Drawn by layout/png.py from the GDS of ``make layout``.
 
 .. figure:: plots/illa_core_layout.png
 
-   Drawn OTA (left) and CMFB (right), drawn by layout/png.py from the GDS of
-   ``make layout``.
+   Drawn OTA (left) and CMFB (right).
 
 Limitations
 -----------
 
-The drawn core is clean in the kit's DRC except the extra rule Gat.f, which
-flags every bent gate on Activ, and so every Wave unit. Those items stay open
-in signoff/pending, and tests/test_layout_blocks.py checks that every Gat.f
-marker lies on a Wave gate. Every other row above is met.
+The drawn core and the top cell are clean in the kit's DRC except the extra
+rule Gat.f, which flags every bent gate on Activ, and so every Wave unit.
+Those items stay open in signoff/pending, and tests/test_layout_blocks.py
+and tests/test_layout_top.py check that every Gat.f marker lies on a Wave
+gate. Every other row above is met.
 
 The output common mode is held within 10 mV of vcm at every corner without
-mismatch. Over 30 mismatch samples it reaches 15.7 mV at fs_hot_low
-(doc/runs/output_cm_mismatch.txt). The input noise at the 12 dB step is
-19.0 nV/rtHz against a limit of 20, so little margin is left. Both findings
-are kept in doc/design_review.rst.
+mismatch. Over 30 mismatch samples it reached 13.2 mV in the review of the
+changed core (doc/design_review.rst). Supply rejection at the hot,
+low-supply crossings with bcs passives, outside the corners of CI, is 51 to
+57 dB on the worst of 10 mismatch samples (R4.1 in doc/design_review.rst).
 
 Below 1 MHz the input noise rises with the transistors' flicker noise, to
-27.2 nV/rtHz at 100 kHz (doc/runs/noise_density.txt). The model carries white
+19.2 nV/rtHz at 100 kHz (doc/runs/noise_density.txt). The model carries white
 noise only.
+
+The long-spectrum records (doc/runs/model_spectrum.txt) come from the model
+fitted to the circuit of their revision, as each record states.

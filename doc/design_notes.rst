@@ -514,12 +514,16 @@ Fix
    white noise and the folding sources' share fell, while the folding
    sources' flicker fell with their area. The cascode gate is now one bias
    unit into 64 um of rppd. That voltage rises with temperature as the
-   cascodes' Vgs falls, so f1n holds 0.69 to 0.74 V over the corners and
-   the folding sources keep 97 to 239 mV above Vdsat. At the OTA input the
+   cascodes' Vgs falls, so f1n holds 0.62 to 0.79 V over the corners and
+   crossings instead of moving 130 mV with temperature. The folding sources
+   keep 44 mV above the model's Vdsat at fs_hot_low and 77 mV at slow_hot,
+   and every cascode at least 61 mV, over 540 operating points. At the OTA input the
    OTA and switches now give 6.1 nV/rtHz white and 2.7 nV/rtHz flicker at
    typical: more white and less flicker than the budget of 5.5 and 4.3, and
    less in total. Power rose from 1.29 to 1.60 mW at typical (extracted
-   core). The record is doc/runs/noise_contributions.txt.
+   core). The record is doc/runs/noise_contributions.txt. The bias is now
+   referred to ground, which costs supply rejection at the hot, low-supply
+   crossings (R4.1 in doc/design_review.rst).
 
 Outputs held at the supply at fast_cold
 ---------------------------------------
@@ -590,3 +594,40 @@ Fix
    band with the current. At slow_cold with the 1 us ramp the bias settles at
    0.80 us on the extracted bias and 0.74 us on the schematic, both before the
    ramp ends (``signoff sim signoff/illa.toml startup``).
+
+Common-mode peaking of the whole amplifier
+------------------------------------------
+
+Symptom
+   On the whole extracted amplifier the output common mode's response to
+   vcm peaked 1.04 dB above its value at 100 kHz at fast_hot (limit 1 dB),
+   while cm_pm was over 60 degrees.
+
+Cause
+   The four-unit replica pair puts about 0.5 pF of gate capacitance on the
+   averaging node. Above the average's RC corner (about 0.4 MHz) the
+   shunts and that capacitance divide the output common mode, so the loop
+   sees less than the output and the closed loop rises by the inverse of that
+   ratio before its crossover.
+
+Fix
+   The shunts are 36u squares (1.94 pF each) and Cc is 2.9 pF, so the ratio
+   stays near one and the differential loop keeps its margin. The peaking is
+   0.77 dB at most and cm_pm 61.3 degrees or more. The larger shunts load
+   the outputs differentially, which costs 2 to 3 degrees of loop margin
+   (R4.2 in doc/design_review.rst).
+
+Vias crowded by a wider tap switch
+----------------------------------
+
+Symptom
+   With the 60u tap switches the network failed V3.b at two places: two
+   Via3 cuts 0.03 um apart where the 6 dB tap's riser met its column.
+
+Cause
+   The wider switch moved the drain bar's outer end to within a via of the
+   tap's column, and the script drew a cut at each.
+
+Fix
+   A riser that falls within a via pitch of the column now shares the
+   column's cut when the drain bar covers it.

@@ -252,3 +252,140 @@ every DC state (one equilibrium, no latch at either rail), start-up with
 both ramps and with 12 dB selected, both loops crossing 0 dB once, the vcmfb
 pole at 3.6 times the common-mode crossover or more, THD at every hot
 low-supply corner, and power (1.28 mW at typical).
+
+Review of the plan for the whole amplifier
+------------------------------------------
+
+The plan for the drawn amplifier and its noise margin was read against the
+signed-off circuit, and its noise figures were checked with a .noise run
+that lists each device's contribution. The three findings that bear on this
+work are below, each with the run that now covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 28 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - N1
+     - Cutting flicker alone could not reach 17 nV/rtHz at typical. The OTA
+       and tap switches gave 8.8 nV/rtHz of white noise at the OTA input
+       (folding sources at gm3/gm1 = 0.70, the pair, 520 ohm switches),
+       which held the total at 17.9 nV/rtHz with no flicker at all.
+     - blocks the noise aim
+     - Four pair units a side on ten tail units (gm1 1.6 times), three
+       folding sources a side at L = 2u, a resistor cascode bias that gives
+       the folding sources their headroom at every corner, and 60u tap
+       switches. The OTA and switches now give 6.1 nV/rtHz white and
+       2.7 nV/rtHz flicker at the OTA input at typical, so the white part is
+       above its budget of 5.5 and the total under the combined 7.0.
+     - noise12 (16.34 nV/rtHz at typical, extracted); the contributions in
+       doc/runs/noise_contributions.txt (``make noise-contributions``,
+       schematic); the comparison of changes in doc/design_notes.rst.
+   * - N2
+     - The white noise of the constant-gm OTA scales with T times R like the
+       strings', so slow_hot was the worst corner at 22.6 nV/rtHz.
+     - blocks noise at every corner
+     - The typical figure was budgeted from slow_hot, and the project holds
+       20 nV/rtHz at every corner.
+     - noise12_corners at six corners (worst 19.09 nV/rtHz at slow_hot,
+       extracted), and noise at the 14 crossings in doc/runs/crossings.txt.
+   * - T1
+     - With every leaf extracted apart, the wiring between blocks would drop
+       out of every row of signoff/illa.toml, and no row of the top cell
+       would see the common-mode loop.
+     - erodes loop_pm and cm_pm
+     - circuit/illa_amp.spice carries the top cell's wiring as loads taken
+       from its extraction (doc/runs/top_wiring.txt, ``make top-wiring``:
+       4.9 fF on each OTA input and 29 fF on each output, against budgets of
+       50 and 200 fF), and benches/illa_open.spi carries the same loads, half
+       on each side of each injection point. signoff/illa_top.toml holds
+       bandwidth, THD and the closed-loop peaking of the differential and
+       common-mode responses on the whole extracted amplifier.
+     - every row of signoff/illa.toml; bandwidth12_top, thd12_top,
+       dm_peaking and cm_peaking in signoff/illa_top.toml at six corners.
+
+Review of the low-noise core
+----------------------------
+
+The changed OTA and CMFB (four pair units a side, the resistor cascode bias,
+the larger folding sources, Cc and CMFB shunts) were given to a reviewer who
+had no part in them, with the specification and the plan. The review ran the
+benches at the corners and crossings on the schematic and on the extracted
+blocks, outside CI, and found no failing row of the specification. The
+cases below cut into the plan's budgets.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 28 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - R4.1
+     - The resistor cascode bias is referred to ground, so f1n follows the
+       supply at only 0.31 V/V and the folding sources' Vds moves with it.
+       On the worst of 10 mismatch samples the supply rejection at ss,
+       1.08 V, 85 C with bcs passives fell to 51.2 dB (58.1 dB before), and
+       to 56.7 dB at fs_hot_low, against the plan's 50 dB budget and the
+       specification's 40 dB. The folding sources keep 44 mV above the
+       model's Vdsat at fs_hot_low and 77 mV at slow_hot.
+     - erodes margin
+     - None. A PMOS diode reference that follows the supply was tried: it
+       put the cascodes 15 to 30 mV into triode at the hot, low-supply
+       crossings, because its Vgs rises with the constant-gm current where
+       the resistor's drop tracks the cascodes' Vgs. The ground-referred
+       resistor was kept for its flat f1n over temperature.
+     - psrr12 at the five locked corners (10 samples); the review's runs at
+       the crossings, not repeated in CI.
+   * - R4.2
+     - The CMFB shunts grew to 1.94 pF on each output to hold the closed-loop
+       common-mode peaking under 1 dB against the four-unit replica pair's
+       gate capacitance. They load the outputs differentially, and loop_pm
+       at fs_hot_low is 59.7 degrees with the top-level wiring, against the
+       plan's 60-degree budget and the specification's 55.
+     - erodes margin
+     - Cc went from 2.4 to 2.9 pF to recover part of it. More Cc would take
+       bandwidth12 below its 15 MHz budget at slow_hot.
+     - loop_pm at six corners; dm_peaking and cm_peaking on the whole
+       extracted amplifier.
+   * - R4.3
+     - With the split resistor at 6.2k the common-mode loop gain fell from
+       19 to 20 dB to 14 to 16 dB. A sensor common mode 100 mV off then moved
+       the output common mode by about 33 mV, and THD at 12 dB with the
+       sensor at 0.8 V fell to -60.9 dBc.
+     - erodes margin
+     - The split resistor is back at 3.9k, which gives 16.7 to 18.5 dB of
+       loop gain with cm_pm of 61.3 degrees or more and common-mode peaking
+       of 0.77 dB at most on the whole extracted amplifier.
+     - cmloop (cm_lf_db beside cm_pm) at six corners and the crossings;
+       cm_peaking.
+   * - R4.4
+     - The recorded runs predated the change.
+     - rule of the plan
+     - crossings, gain mismatch, noise density, noise contributions and the
+       top-level wiring were run again on the changed circuit.
+     - doc/runs, each record with its command.
+   * - R4.5
+     - The tone bench stopped with 'timestep too small' at ss, 1.08 V, 85 C
+       with bcs passives, on the schematic, during the 0 to 6 dB change. It
+       finished with the extracted netlists, with a 1 ns step or with reltol
+       2e-4.
+     - run robustness
+     - None in the deck. The rows run on the extracted blocks, where it
+       finishes, and the crossing is outside the corners of CI.
+     - tone at six corners, extracted.
+
+Checked and found sound by the reviewer: headroom of every device over 540
+operating points (five processes, both supply ends, three temperatures,
+three resistor corners, 0 and 12 dB, sensor common mode 0.6 to 0.8 V), 168
+power-ups and 320 DC solutions started at either rail (all return to the
+normal state), recovery from a 3.2 Vppd overload at 12 dB within 1 us, slew
+of 11.6 V/us or more, the output common mode over 30 mismatch samples
+(13.2 mV worst, 15.7 mV before), and the larger input capacitance (about
+0.6 pF on each OTA input, with bandwidth12 15.15 MHz at slow_hot extracted).

@@ -13,7 +13,7 @@ sys.path.insert(0, str(ROOT))
 from model import fit  # noqa: E402
 
 # Netlist behind each bench's figures
-TRANSISTORS = "OTA, CMFB and network extracted, bias schematic"
+TRANSISTORS = "bias, OTA, CMFB and network extracted, top-level wiring as estimated loads"
 SOURCES = {
     "model": "model against the transistors (" + TRANSISTORS + ")",
     "logic": "RTL in Icarus and ngspice",
@@ -21,7 +21,16 @@ SOURCES = {
     "tone": TRANSISTORS + ", gain control as kit cells",
     "power": TRANSISTORS + ", gain control as kit cells",
     "corecm": "OTA and CMFB extracted",
+    "bias": "bias extracted",
+    "ratio": "network extracted",
 }
+
+# Configurations after the amplifier's own: title, configuration and the source of every row
+SECTIONS = [
+    ("Drawn core", "illa_core", None),
+    ("Bias and network alone", "illa_blocks", None),
+    ("Whole amplifier drawn", "illa_top", "whole amplifier extracted with its top-level wiring"),
+]
 
 MODEL_PARAMETERS = [
     ("a0", "OTA DC gain", 1, "{:.0f}"),
@@ -138,7 +147,7 @@ def figure_text(value):
     return f"{value:.4g}"
 
 
-def row_table(rows, values, corners):
+def row_table(rows, values, corners, source=None):
     lines = []
     for name, row in rows.items():
         if name not in values:
@@ -147,7 +156,7 @@ def row_table(rows, values, corners):
         worst = worst_by_corner(row, values[name], corners)
         cells = [row["about"] + (" (stretch)" if row.get("stretch") else ""), limit_text(row), row.get("unit", "")]
         cells += [figure_text(worst[corner]) if corner in worst else "" for corner in corners]
-        cells.append(SOURCES.get(bench, TRANSISTORS))
+        cells.append(source or SOURCES.get(bench, TRANSISTORS))
         lines.append(cells)
     missing = [name for name in rows if name not in values]
     return rst_table(["Row", "Limit", "Unit"] + corners + ["Netlist"], lines), missing
@@ -185,12 +194,16 @@ def main(argv=None):
     args = build_parser().parse_args(argv)
     run = Path(args.run)
     rows, corners = read_rows([ROOT / "signoff/illa.limits.toml", ROOT / "signoff/illa.toml"])
-    core_rows, core_corners = read_rows([ROOT / "signoff/illa_core.limits.toml", ROOT / "signoff/illa_core.toml"])
 
     # Collect the figures
     progress(f"reading {run}")
     amplifier, missing = row_table(rows, read_values(run / "illa/spec/values.csv"), corners)
-    core, core_missing = row_table(core_rows, read_values(run / "illa_core/spec/values.csv"), core_corners)
+    sections = []
+    for title, name, source in SECTIONS:
+        files = [ROOT / f"signoff/{name}.limits.toml", ROOT / f"signoff/{name}.toml"]
+        part_rows, part_corners = read_rows([path for path in files if path.is_file()])
+        table, part_missing = row_table(part_rows, read_values(run / f"{name}/spec/values.csv"), part_corners, source)
+        sections.append((f"{title} (signoff/{name}.toml)", table, part_missing))
     model = model_table(run / "illa/spec/model", corners)
 
     # Write the generated include
@@ -205,9 +218,10 @@ def main(argv=None):
     ]
     if missing:
         text += ["Rows with no figure in this run: " + ", ".join(missing) + ".", ""]
-    text += ["Drawn core (signoff/illa_core.toml)", "-----------------------------------", "", core]
-    if core_missing:
-        text += ["Rows with no figure in this run: " + ", ".join(core_missing) + ".", ""]
+    for title, table, part_missing in sections:
+        text += [title, "-" * len(title), "", table]
+        if part_missing:
+            text += ["Rows with no figure in this run: " + ", ".join(part_missing) + ".", ""]
     text += ["Model parameters fitted by the model bench", "------------------------------------------", "", model]
     Path(args.out).write_text("\n".join(text))
     progress(f"wrote {args.out}")

@@ -40,8 +40,8 @@ PORTS = {"vdd": "illa_ota", "vss": "illa_ota", "outp": "illa_ota", "outn": "illa
          "inp": "illa_network", "inn": "illa_network", "sel0": "illa_network", "sel6": "illa_network",
          "sel12": "illa_network"}
 
-# Risers on Metal5: net, x (None for the centre of the lowest port), width, and the blocks they land in,
-# lowest first
+# Risers on Metal5: net, x (None for the centre of the lowest port, else the place asked for inside
+# the span that the ports share), width, and the blocks they land in, lowest first
 # The core's risers run from the bias down through the CMFB to the OTA's channel, the network's from
 # its switch edge up into the same channel. The outputs run beside the network to its far end.
 RISERS = (
@@ -146,8 +146,16 @@ class Top:
         """Metal5 from the lowest landing to the highest."""
         if x is None:
             x = snap((stops[0].box[0] + stops[0].box[2]) / 2)
+        else:
+            # Move a riser into the span that all its ports share, nearest the place asked for
+            low = max(port.box[0] for port in stops) + PAD / 2
+            high = min(port.box[2] for port in stops) - PAD / 2
+            if low > high:
+                raise ValueError(f"{net}: its ports share no span for a riser")
+            x = snap(min(max(x, low), high))
         ys = [self.land(port, x, net) for port in stops]
         self.rect("M5", (x - width / 2, min(ys) - PAD / 2, x + width / 2, max(ys) + PAD / 2), net)
+        return x
 
     def label(self, net, port):
         layer, texttype = r.TEXT[port.layer]
@@ -217,16 +225,16 @@ def build(gds, out):
     for one in placed.values():
         top.cell.add(one.reference())
 
-    # Risers into the blocks' ports
+    # Risers into the blocks' ports; the outputs land in the OTA and CMFB here
+    placed_x = {}
     for net, x, width, stops in RISERS:
-        top.riser(net, x, width, [placed[name].port(net) for name in stops[1:]] if net in ("outp", "outn")
-                  else [placed[name].port(net) for name in stops])
+        landings = stops[1:] if net in ("outp", "outn") else stops
+        placed_x[net] = top.riser(net, x, width, [placed[name].port(net) for name in landings])
 
-    # Outputs round the network to its far end
+    # Outputs down beside the network to its far end
     network = placed["illa_network"]
-    for net, x, _, stops in RISERS:
-        if net not in ("outp", "outn"):
-            continue
+    for net in ("outp", "outn"):
+        x = placed_x[net]
         port = network.port(net)
         y_port = snap((port.box[1] + port.box[3]) / 2)
         low = snap(network.extent[1] - 2.0)

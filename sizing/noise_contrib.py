@@ -168,12 +168,7 @@ def main(argv=None):
              "White and flicker are the sums of each device's sources; the OTA line refers the OTA's",
              "groups and the tap switches to the OTA input by the noise gain (1 + G) / G."]
     try:
-        if result.returncode not in (0, 1):
-            raise NoiseError(f"signoff sim exited with {result.returncode}: {result.stderr.strip()}")
-        log = simlog.parse(printed, BENCH)
-        if log.errors:
-            raise NoiseError(f"the run failed: {log.errors[0]}")
-        origin = simlog.netlist_origin(printed, simlog.config_cells(CELLS_CONFIG, ROOT))
+        _, origin = simlog.checked(result, BENCH, CELLS_CONFIG, ROOT)
         lines += [origin, ""]
         for corner in corners:
             listing = ROOT / args.out / "spec" / BENCH / corner / "noise_contrib.txt"

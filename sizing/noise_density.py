@@ -75,12 +75,7 @@ def main(argv=None):
         "source resistors of benches/illa_env.spi.",
     ]
     try:
-        if result.returncode not in (0, 1):
-            raise NoiseError(f"signoff sim exited with {result.returncode}: {result.stderr.strip()}")
-        log = simlog.parse(printed, BENCH)
-        if log.errors:
-            raise NoiseError(f"the run failed: {log.errors[0]}")
-        origin = simlog.netlist_origin(printed, simlog.config_cells(CELLS_CONFIG, ROOT))
+        _, origin = simlog.checked(result, BENCH, CELLS_CONFIG, ROOT)
         frequency, density = read_sweep(ROOT / args.out / "spec" / BENCH / CORNER / f"{BENCH}.txt")
     except (NoiseError, simlog.SimLogError, OSError) as error:
         lines += ["", f"FAILED: {error}", "", "signoff sim printed:", *[f"  {line}" for line in printed.splitlines()]]

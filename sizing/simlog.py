@@ -204,3 +204,13 @@ def config_cells(path, root="."):
     if not cells:
         raise SimLogError(f"{path} lists no cells")
     return list(cells)
+
+
+def checked(result, bench, config, root="."):
+    """The parsed log of a finished signoff sim and the sentence naming its netlists, or SimLogError."""
+    if result.returncode not in (0, 1):
+        raise SimLogError(f"signoff sim exited with {result.returncode}: {result.stderr.strip()}")
+    log = parse(result.stdout, bench)
+    if log.errors:
+        raise SimLogError(f"the run failed: {log.errors[0]}")
+    return log, netlist_origin(result.stdout, config_cells(config, root))

@@ -178,3 +178,17 @@ def test_netlist_origin_refuses_drawn_and_schematic_runs_together():
              "Not a sign-off. Schematic of illa_bias; runs in b\n")
     with pytest.raises(simlog.SimLogError):
         simlog.netlist_origin(mixed, CELLS)
+
+
+class Finished:
+    def __init__(self, returncode, stdout, stderr=""):
+        self.returncode, self.stdout, self.stderr = returncode, stdout, stderr
+
+
+def test_checked_run(tmp_path):
+    (tmp_path / "c.toml").write_text('[library]\ncells = ["illa_bias", "illa_ota", "illa_cmfb", "illa_network"]\n')
+    good = "gain typical: gain0_db=0.01\nNot a sign-off. Configured netlists; runs in build/x/spec\n"
+    log, origin = simlog.checked(Finished(0, good), "gain", "c.toml", tmp_path)
+    assert log.figures and "extracted" in origin
+    with pytest.raises(simlog.SimLogError):
+        simlog.checked(Finished(2, good, "crashed"), "gain", "c.toml", tmp_path)

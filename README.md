@@ -33,8 +33,8 @@ doc/datasheet.rst is the datasheet: pins and levels, gain settings, the gain con
 | illa_bias | circuit/illa_bias.spice | vdd vss ibias_ota vbp | Beta multiplier (constant gm, rppd), start-up branch, PMOS current output into the OTA's tail diode |
 | illa_ota | circuit/illa_ota.spice | vdd vss in_p in_n out_p out_n ibias vbp vcmfb vbc vbn | Two-stage Miller OTA: Wave NMOS pair and Wave tail mirror into a folded cascode (PMOS folding sources and cascodes, NMOS sinks partly on vcmfb), NMOS common-source second stage with PMOS loads, cap_cmim Cc with rppd Rz, cascode and sink bias |
 | illa_cmfb | circuit/illa_cmfb.spice | vdd vss out_p out_n vcm ibias vbp vbc vbn vcmfb | Output average through two rppd resistors with cap_cmim shunts, replica of one side of the OTA's folded first stage as error amplifier, diode output vcmfb, common-mode start-up clamp |
-| illa_network | circuit/illa_network.spice | vdd vss inp inn out_p out_n in_p in_n sel0 sel6 sel12 | Two compensated tapped rppd strings (4 um wide for matching), six PMOS tap switches with their wells on the taps, their drivers |
-| illa_amp | circuit/illa_amp.spice | vdd vss inp inn outp outn vcm sel0 sel6 sel12 | The four analog blocks connected |
+| illa_network | circuit/illa_network.spice | vdd vss inp inn out_p out_n in_p in_n sel0 sel6 sel12 | Two compensated tapped rppd strings of 21 um unit stripes and one trim stripe a segment (4 um wide for matching), six PMOS tap switches with their wells on the taps, their drivers |
+| illa_amp | circuit/illa_amp.spice | vdd vss inp inn outp outn vcm sel0 sel6 sel12 | The four analog blocks connected, with the drawn top cell's wiring as loads |
 | illa_gainctl | rtl/illa_gainctl.sv | clk rst_n gain[1:0] sel[2:0] | Synchroniser, two-cycle stability filter, make-before-break tap change, reset to 0 dB |
 | illa_pga | circuit/illa_pga.spice | vdd vss inp inn outp outn vcm clk rst_n gain1 gain0 | illa_amp with the gain control synthesised to sg13g2 standard cells |
 
@@ -49,11 +49,19 @@ doc/datasheet.rst is the datasheet: pins and levels, gain settings, the gain con
 
 The OTA differs from the first plan in its first stage. The Wave pair drives a folded cascode, because the pair's own output conductance held a simple loaded stage near 25 dB of gain, and the open-loop gain must stay above 62 dB at every corner to hold the 12 dB step. The second stage is an NMOS common-source driver, so the folded node sits one NMOS Vgs above vss, where the sinks have room. The common-mode loop is a replica of one side of that folded stage. Its Wave tail units share the OTA's tail-diode gate, its Wave pair compares the output average with vcm, and its diode sets the small trimmed part of the OTA's sinks on vcmfb. Both tails then carry the same ratio error, and the loop corrects only what the replica leaves. doc/design_notes.rst gives the failures that led there, and doc/design_review.rst the findings and the run that covers each.
 
+The input noise sets the size of the first stage. The pair has four Wave units a side on ten tail units (112 uA a side), the folding sources are three 44u/2u devices a side, and the tap switches are 60u wide, so the OTA and switches add 6.1 nV/rtHz of white and 2.7 nV/rtHz of flicker noise at the OTA input at typical, against 13.8 nV/rtHz from the strings at the amplifier input. The cascode gate is one bias unit into 64 um of rppd, whose drop rises with temperature as the cascodes' Vgs falls, so the folded node stays at 0.62 to 0.79 V over every corner and crossing. doc/runs/noise_contributions.txt lists the contributions by device (`make noise-contributions`).
+
 The OTA and the CMFB are drawn by layout/illa_ota.py and layout/illa_cmfb.py with gdstk (`make layout`). The input pairs are common-centroid arrays of Wave units with dummies, the tail units sit around their diode, and the rest is mirror-symmetric about the same axis. Each Wave unit is an S of two half-octagon gate bands whose apothems are placed by sizing/wave.py, and it extracts within 0.1% of the Wave equation's W and L.
 
 The bias is drawn by layout/illa_bias.py. Its four K units stand two on each side of their diode in one row between dummies, the PMOS mirror and output units share one n-well row between dummies, and the resistor is two straight rppd stripes in series, joined in Metal2, beside the NMOS row.
 
 ![Drawn OTA (left) and CMFB (right)](doc/plots/illa_core_layout.png)
+
+The feedback network is drawn by layout/illa_network.py. The P and N stripes alternate down one column with a dummy at each end, so a gradient moves both strings alike, and each string runs as a serpentine of straight stripes joined in metal. The shunts are stacked beside the column, and the six tap switches and their drivers sit at the edge that faces the OTA inputs, each tap's path mirrored about the axis.
+
+layout/illa_amp.py stacks the four drawn blocks on one axis in the top cell illa_amp: the network (mirrored, so each string's output end lies under the OTA output that it feeds), the OTA, the CMFB and the bias. The script places straight Metal5 risers, each landing on its net's Metal4 track in every block it joins, and the two outputs run beside the network to its far end. The top-level wiring is 4.9 fF on each OTA input and 29 fF on each output (doc/runs/top_wiring.txt, `make top-wiring`), against budgets of 50 and 200 fF. circuit/illa_amp.spice carries those loads, so every row of signoff/illa.toml sees them.
+
+![Drawn amplifier illa_amp: network, OTA, CMFB and bias from the bottom](doc/plots/illa_amp_layout.png)
 
 ## Results
 
@@ -123,22 +131,23 @@ Each fault is a patch under tests/faults/ that signoff applies to a copy of the 
 | Fault | Slip | Caught by |
 |---|---|---|
 | cmfb_inputs_swapped | the CMFB error pair's inputs exchanged in the schematic, so the common-mode loop turns positive | output_cm in signoff/illa.toml |
-| string_segment_length | the second segment of both strings drawn with the third segment's length, which moves the model's fitted string (rp2 from 3,199 to 3,996 ohm at typical, doc/runs/fault_model_parameter.txt) | gain6 in signoff/illa.toml |
+| string_segment_length | the trim stripe of the second segment of both strings drawn with the third segment's trim length, which moves the model's fitted string (rp2 from 3,199 to 3,996 ohm at typical, doc/runs/fault_model_parameter.txt) | gain6 in signoff/illa.toml |
 | wave_apothems_on_radii | every Wave unit drawn with its octagon apothems on the channel radii, about 6% wide | LVS in signoff/illa_core.toml |
 | make_before_break_dropped | the new tap replaces the old one at the same clock edge, with no overlap cycle | logic_bench in signoff/illa.toml |
+| network_trims_at_unit | every stripe of string N drawn from the unit stripe, so its four trims come out 21 um long | ratio12 in signoff/illa_blocks.toml |
 
 ## Recorded runs
 
-Runs outside CI are recorded in doc/runs/: the crossings of the specification's ranges (`make crossings`), the gain mismatch at the worst corner (`make gain-mismatch`), the output common mode over mismatch (`make outcm-mismatch`), the open-loop distortion of the OTA (`make open-loop-hd3`), the spectra and gain of the fitted model (`make model-spectrum`), the input noise density (`make noise-density`) and the model's fitted string under the planted segment fault (`make fault-model-record`). `make plots` draws the datasheet plots in doc/plots/ from those records, and `make datasheet-tables` writes the datasheet's tables from the last `make signoff`.
+Runs outside CI are recorded in doc/runs/: the crossings of the specification's ranges (`make crossings`), the gain mismatch at the worst corner (`make gain-mismatch`), the output common mode over mismatch (`make outcm-mismatch`), the open-loop distortion of the OTA (`make open-loop-hd3`), the spectra and gain of the fitted model (`make model-spectrum`), the input noise density before and after the noise work (`make noise-density`), the noise contributions by device (`make noise-contributions`), the top-level wiring (`make top-wiring`) and the model's fitted string under the planted segment fault (`make fault-model-record`). `make plots` draws the datasheet plots in doc/plots/ from those records, and `make datasheet-tables` writes the datasheet's tables from the last `make signoff`.
 
 ## Set-up
 
 You need the tools of this machine on PATH (ngspice 45 with d_cosim, Yosys with read_slang, Icarus Verilog, OpenVAF, OpenROAD, KLayout, and Python 3.11 or newer with its venv module; the project was checked with 3.11.7), OpenROAD-flow-scripts under `$FLOW_HOME` (default /opt/orfs/flow), the IHP SG13G2 PDK under `$PDK_ROOT` (default /opt/pdk), and `signoff`, the project's sign-off command (`signoff help`). Two commands do all the set-up and checking. Each first makes the project's own Python virtual environment in build/venv and installs the packages of requirements.txt into it, so they also work where the system Python refuses `pip install`. Every Python step of the Makefile, and the `python3` that signoff's benches call, runs in that environment:
 
 ```
-make signoff    # synthesise the logic, compile the model, build the gm/ID tables, draw the core
-                # and the bias, then signoff run on signoff/illa_core.toml,
-                # signoff/illa_blocks.toml and signoff/illa.toml
+make signoff    # synthesise the logic, compile the model, build the gm/ID tables, draw the
+                # four blocks and the top cell, then signoff run on signoff/illa_core.toml,
+                # signoff/illa_blocks.toml, signoff/illa_top.toml and signoff/illa.toml
 make test       # the same build, the RTL self-check in Icarus, then pytest
 ```
 
@@ -151,12 +160,12 @@ To run one bench at one corner while you work, use `signoff sim signoff/illa.tom
 | Path | Contents |
 |---|---|
 | circuit/ | the analog blocks and levels, hand-written SPICE |
-| layout/ | the gdstk scripts of the drawn OTA, CMFB and bias, the Wave unit, placement and routing, the Gat.f check and the layout picture |
+| layout/ | the gdstk scripts of the drawn OTA, CMFB, bias, network and top cell, the Wave unit, placement and routing, the Gat.f check and the layout pictures |
 | rtl/ | the gain control, its Yosys script and the netlister that turns the mapped cells into a SPICE subcircuit |
-| sizing/ | gm/ID tables from ngspice sweeps (gmid.py), Wave geometry (wave.py), tap centring (taps.py) and the recorded runs (crossings.py, gain_mismatch.py, noise_density.py) |
+| sizing/ | gm/ID tables from ngspice sweeps (gmid.py), Wave geometry (wave.py), tap centring (taps.py) and the recorded runs (crossings.py, gain_mismatch.py, noise_density.py, noise_contrib.py, wire_loads.py) |
 | benches/ | one ngspice deck a specification row, shared includes, measure.py for the transient figures, the model bench (model_bench.py) and the logic bench (logic.py with its stimulus, checker, d_cosim wrapper and reset test) |
 | model/ | the Verilog-A model (illa_amp.va), its parameter fit (fit.py) and the long-spectrum generator (spectrum.py) |
 | flow/ | the OpenROAD flow script of the gain control, its configuration, constraints, timing script and report reader |
-| signoff/ | illa.toml, illa_core.toml and illa_blocks.toml, the locked copies illa.limits.toml and illa_core.limits.toml, and pending |
+| signoff/ | illa.toml, illa_core.toml, illa_blocks.toml and illa_top.toml, the locked copies illa.limits.toml and illa_core.limits.toml, and pending |
 | tests/ | pytest tests, the RTL self-check, test inputs in tests/cases/, and the planted faults in tests/faults/ |
 | doc/ | datasheet.rst with its generated datasheet_results.rst (doc/results.py), design_review.rst, design_notes.rst, runs/ (recorded runs), plots/gmid.png (sizing/gmid.py), plots/illa_core_layout.png (layout/png.py), and plots/gain_vs_frequency.png, thd_vs_amplitude.png and noise_density.png (doc/plots.py) |
