@@ -29,7 +29,7 @@ xpga vdd 0 inp inn outp outn vcm clk rst_n gain1 gain0 illa_pga
 
 .control
 save sp sn outp outn
-tran 2n 18u 0 2n uic
+tran 1n 18u 0 1n uic
 let vin = v(sp)-v(sn)
 let vout = v(outp)-v(outn)
 wrdata tone.txt vin vout

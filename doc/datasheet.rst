@@ -274,29 +274,29 @@ and not the simulator's.
      - -3 dB bandwidth, typical (MHz)
      - -3 dB bandwidth, fs_hot_low (MHz)
    * - 0 dB
-     - -101.8
-     - 101.9
-     - -78.7
-     - 78.7
-     - 62.5
-     - 73.2
+     - -101.0
+     - 101.1
+     - -79.7
+     - 79.7
+     - 57.3
+     - 66.1
    * - 6 dB
-     - -98.3
-     - 98.4
-     - -75.2
-     - 75.2
-     - 40.4
-     - 49.0
+     - -97.5
+     - 97.6
+     - -76.2
+     - 76.2
+     - 37.7
+     - 45.7
    * - 12 dB
-     - -93.9
-     - 94.1
-     - -70.8
-     - 70.9
-     - 22.7
-     - 27.6
+     - -93.2
+     - 93.3
+     - -71.8
+     - 71.9
+     - 21.4
+     - 26.5
 
 Over 0.2 to 1.0 Vppd the model's THD rises by about 12 dB for each doubling
-of the amplitude, as a cubic gives, and reaches -66.0 dB at 1.0 Vppd on the
+of the amplitude, as a cubic gives, and reaches -66.4 dB at 1.0 Vppd on the
 12 dB step at fs_hot_low. From 100 kHz to 10 MHz at 0.8 Vppd it rises by
 10 dB at typical on the 0 dB step and by less on the others, as the loop gain
 falls.

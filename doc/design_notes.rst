@@ -631,3 +631,23 @@ Cause
 Fix
    A riser that falls within a via pitch of the column now shares the
    column's cut when the drain bar covers it.
+
+Tone run stopped at the 6 dB change
+-----------------------------------
+
+Symptom
+   The whole-circuit tone run at slow_cold, on the extracted blocks, stopped
+   with 'timestep too small' at 8.28 us, at the change from 0 to 6 dB,
+   reporting node inp. The same stop was seen on the schematic at ss, 1.08 V,
+   85 C with bcs passives.
+
+Cause
+   The 60u tap switches put three times the gate charge on their drive
+   lines. When the new tap closes, that edge couples through the switches
+   and the string's 3 pF shunts into the input node, and with a 2 ns step
+   limit the solver cut its step without end there.
+
+Fix
+   The tone deck limits its step to 1 ns. Every corner finishes, at about
+   23,400 time points, and the tone figures moved by under 0.01 dB at
+   typical.

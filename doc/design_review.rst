@@ -377,8 +377,9 @@ cases below cut into the plan's budgets.
        finished with the extracted netlists, with a 1 ns step or with reltol
        2e-4.
      - run robustness
-     - None in the deck. The rows run on the extracted blocks, where it
-       finishes, and the crossing is outside the corners of CI.
+     - The same stop then met the whole run at slow_cold on the extracted
+       blocks. The tone deck now limits its step to 1 ns, with which every
+       corner finishes (23,400 time points at slow_cold).
      - tone at six corners, extracted.
 
 Checked and found sound by the reviewer: headroom of every device over 540
