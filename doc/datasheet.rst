@@ -209,6 +209,14 @@ datasheet-tables`` after ``make signoff``).
 
 .. include:: datasheet_results.rst
 
+The input noise at the 12 dB step is 16.3 nV/rtHz at typical and 13.4 to
+19.1 nV/rtHz over the six corners (noise12 and noise12_corners above, all
+blocks extracted), worst at slow_hot, where the white noise of the resistors
+and of the constant-gm OTA both rise. At typical the strings give
+13.8 nV/rtHz of it and the source 2.6. The OTA and the closed tap switches
+add 6.1 nV/rtHz of white and 2.7 nV/rtHz of flicker noise at the OTA input
+(doc/runs/noise_contributions.txt, schematic).
+
 Verilog-A model
 ---------------
 
@@ -355,15 +363,15 @@ as loads for the rows of signoff/illa.toml.
    * - Cell
      - Area (um^2)
    * - illa_ota
-     - OTA_AREA
+     - 41,233
    * - illa_cmfb
-     - CMFB_AREA
+     - 24,175
    * - illa_bias
-     - BIAS_AREA
+     - 1,320
    * - illa_network
-     - NETWORK_AREA
+     - 36,734
    * - illa_amp (the whole amplifier)
-     - AMP_AREA
+     - 188,590 (377.6 um by 499.5 um)
 
 The areas are signoff's figures from the extracted cells of the same run.
 

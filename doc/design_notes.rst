@@ -651,3 +651,20 @@ Fix
    The tone deck limits its step to 1 ns. Every corner finishes, at about
    23,400 time points, and the tone figures moved by under 0.01 dB at
    typical.
+
+Planted-fault builds that removed each other's files
+----------------------------------------------------
+
+Symptom
+   In a whole run, the build of the string_segment_length fault failed with
+   "No such file or directory: '/tmp/via_stack_code_pre.py'" while another
+   fault's copy was drawing its layout at the same time, and signoff counted
+   the fault as not caught.
+
+Cause
+   The kit's PCell library writes its preprocessed modules under fixed names
+   in the temporary folder when it is loaded, and removes them after. Two
+   layout scripts loading it at once delete each other's file.
+
+Fix
+   layout/pcells.py loads the library with a temporary folder of its own.

@@ -19,7 +19,16 @@ def _load():
             if str(path) not in sys.path:
                 sys.path.insert(0, str(path))
         import klayout.db  # noqa: F401
-        import sg13g2_pycell_lib  # noqa: F401
+
+        # The kit's library writes preprocessed modules under fixed names in the temporary folder,
+        # so two builds at once would delete each other's files: give it a folder of its own.
+        saved = tempfile.tempdir
+        with tempfile.TemporaryDirectory() as folder:
+            tempfile.tempdir = folder
+            try:
+                import sg13g2_pycell_lib  # noqa: F401
+            finally:
+                tempfile.tempdir = saved
         _library = True
 
 

@@ -65,54 +65,68 @@ layout/illa_amp.py stacks the four drawn blocks on one axis in the top cell illa
 
 ## Results
 
-The table is the spec/table.md of the `signoff run signoff/illa.toml` that `make signoff` makes on this revision, at six corners: typical, slow_cold, slow_hot, fast_hot, fast_cold and fs_hot_low (fs, 1.08 V, 85 C, bcs passives). The run ends in SIGNOFF PASS. illa_bias, illa_ota and illa_cmfb are simulated from their extracted layouts, and illa_network and the gain control's kit cells from their schematics, which is why signoff labels each analog status "on the schematic". The model row compares the Verilog-A model with those transistors, the two logic rows come from the RTL, and the slack and violation rows from the routed gain control. CI makes the same run. doc/datasheet.rst gives every row at every corner.
+The table is the spec/table.md of the `signoff run signoff/illa.toml` that `make signoff` makes, from the clean-clone CI run of this revision, at six corners: typical, slow_cold, slow_hot, fast_hot, fast_cold and fs_hot_low (fs, 1.08 V, 85 C, bcs passives). Every row is met. illa_bias, illa_ota, illa_cmfb and illa_network are all simulated from their extracted layouts, and the top cell's wiring is in circuit/illa_amp.spice as loads taken from its extraction. The two whole-circuit rows (tone, power) also hold the gain control as the transistors of its kit cells, taken from the kit's SPICE, which is why signoff labels them "on the schematic". The model row compares the Verilog-A model with those transistors, the two logic rows come from the RTL, and the slack and violation rows from the routed gain control. doc/datasheet.rst gives every row at every corner.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Gain of the 0 dB step at 100 kHz | at least -0.15, at most 0.15 | 0.017492 | dB | slow_hot | -0.017194 | 0.017492 | met on the schematic |
-| Gain of the 6 dB step at 100 kHz | at least 5.871, at most 6.15 | 6.0345 | dB | slow_hot | 5.9867 | 6.0345 | met on the schematic |
-| Gain of the 12 dB step at 100 kHz | at least 11.892, at most 12.15 | 12.059 | dB | slow_hot | 11.984 | 12.059 | met on the schematic |
-| -3 dB bandwidth of the 12 dB step | at least 10 | 15.8 | MHz | slow_hot | 15.8 | 29.519 | met on the schematic |
-| Supply to differential output rejection at 1 MHz, 12 dB step, worst mismatch sample | at least 40 | 64.38 | dB | slow_cold sample 7 | 64.38 | 88.703 | met on the schematic |
-| THD at 0.8 Vppd output and 1 MHz, 12 dB step | at most -50 | -69.759 | dBc | slow_hot | -93.848 | -69.759 | met on the schematic |
-| Input-referred noise at 1 MHz, 12 dB step, source resistance included | at most 20 | 19.003 | nV/rtHz | typical | 19.003 | 19.003 | met on the schematic |
-| Differential loop phase margin at the 0 dB step | at least 55 | 62.255 | deg | fs_hot_low | 62.255 | 66.672 | met on the schematic |
-| Common-mode loop phase margin | at least 50 | 57.215 | deg | fs_hot_low | 57.215 | 64.654 | met on the schematic |
-| Supply power | at most 3 | 1.2925 | mW | typical | 1.2925 | 1.2925 | met on the schematic |
-| Worst step gain error of a 1 MHz tone, whole circuit with its logic | at most 0.15 | 0.012845 | dB | typical | 0.012845 | 0.012845 | met on the schematic |
-| Worst step gain error of a 1 MHz tone, whole circuit with its logic, every corner | at most 0.25 | 0.058615 | dB | fs_hot_low | 0.012845 | 0.058615 | met on the schematic |
-| Time from the supply reaching its corner value until the bias current and the output common mode last enter 10% of their final values, or 0 if that was earlier | at most 10 | 0.060922 | us | slow_cold tramp=1e-06 | 0 | 0.060922 | met on the schematic |
-| Largest difference between the Verilog-A model's step gain and the transistors' at 100 kHz | at most 0.1 | 0.002844 | dB | fs_hot_low | 0.001566 | 0.002844 | met on the schematic |
+| Gain of the 0 dB step at 100 kHz | at least -0.15, at most 0.15 | 0.016577 | dB | slow_hot | -0.01606 | 0.016577 | met |
+| Gain of the 6 dB step at 100 kHz | at least 5.871, at most 6.15 | 6.0355 | dB | slow_hot | 5.9862 | 6.0355 | met |
+| Gain of the 12 dB step at 100 kHz | at least 11.892, at most 12.15 | 12.059 | dB | slow_hot | 11.984 | 12.059 | met |
+| -3 dB bandwidth of the 12 dB step | at least 10 | 15.146 | MHz | slow_hot | 15.146 | 26.777 | met |
+| Supply to differential output rejection at 1 MHz, 12 dB step, worst mismatch sample | at least 40 | 62.333 | dB | slow_hot sample 7 | 62.333 | 81.33 | met |
+| THD at 0.8 Vppd output and 1 MHz, 12 dB step | at most -50 | -69.085 | dBc | slow_hot | -94.209 | -69.085 | met |
+| Input-referred noise at 1 MHz, 12 dB step, source resistance included | at most 20 | 16.338 | nV/rtHz | typical | 16.338 | 16.338 | met |
+| Differential loop phase margin at the 0 dB step | at least 55 | 59.667 | deg | fs_hot_low | 59.667 | 63.662 | met |
+| Common-mode loop phase margin | at least 50 | 61.252 | deg | fs_hot_low | 61.252 | 70.594 | met |
+| Supply power | at most 3 | 1.5999 | mW | typical | 1.5999 | 1.5999 | met on the schematic |
+| Worst step gain error of a 1 MHz tone, whole circuit with its logic | at most 0.15 | 0.009689 | dB | typical | 0.009689 | 0.009689 | met on the schematic |
+| Worst step gain error of a 1 MHz tone, whole circuit with its logic, every corner | at most 0.25 | 0.047632 | dB | fast_cold | 0.009689 | 0.047632 | met on the schematic |
+| Time from the supply reaching its corner value until the bias current and the output common mode last enter 10% of their final values, or 0 if that was earlier | at most 10 | 0.47775 | us | slow_hot tramp=1e-06 | 0 | 0.47775 | met |
+| Largest difference between the Verilog-A model's step gain and the transistors' at 100 kHz | at most 0.1 | 0.002438 | dB | slow_cold | 0.001517 | 0.002438 | met |
 | Failures of the self-checking logic testbench against its reference model | at most 0 | 0 |  | typical | 0 | 0 | met |
 | Outputs still unknown after reset, in Icarus | at most 0 | 0 |  | typical | 0 | 0 | met |
-| Worst setup or hold slack of the routed logic at the slow corner, 5% derate | at least 0 | 0.3553 | ns | typical | 0.3553 | 0.3553 | met |
-| Worst setup or hold slack of the routed logic at the fast corner, 5% derate | at least 0 | 0.1169 | ns | typical | 0.1169 | 0.1169 | met |
+| Worst setup or hold slack of the routed logic at the slow corner, 5% derate | at least 0 | 0.3592 | ns | typical | 0.3592 | 0.3592 | met |
+| Worst setup or hold slack of the routed logic at the fast corner, 5% derate | at least 0 | 0.1155 | ns | typical | 0.1155 | 0.1155 | met |
 | Routing and design-rule violations of the routed logic | at most 0 | 0 |  | typical | 0 | 0 | met |
-| Input-referred offset sigma at the 12 dB step, no trim | at most 2 | 1.1569 | mV | typical, sigma of 30 samples | 1.1569 | 1.1569 | met on the schematic (stretch) |
-| Output spur from a 50 mV, 50 MHz square wave with 200 ps edges on the supply, against a 0.8 Vppd output | at most -60 | -78.108 | dBc | typical sample 4 | -82.216 | -78.108 | met on the schematic (stretch) |
-| Largest distance of the output common mode from vcm over the three steps | at most 10 | 2.7841 | mV | fs_hot_low | 0.18265 | 2.7841 | met on the schematic |
-| Open-loop DC gain of the OTA under the feedback string and 2 pF | at least 62 | 63.193 | dB | fs_hot_low | 63.193 | 68.747 | met on the schematic |
+| Input-referred offset sigma at the 12 dB step, no trim | at most 2 | 0.62662 | mV | typical, sigma of 30 samples | 0.62662 | 0.62662 | met (stretch) |
+| Output spur from a 50 mV, 50 MHz square wave with 200 ps edges on the supply, against a 0.8 Vppd output | at most -60 | -78.714 | dBc | typical sample 4 | -85.315 | -78.714 | met (stretch) |
+| Largest distance of the output common mode from vcm over the three steps | at most 10 | 1.6731 | mV | fast_cold | 0.96557 | 1.6731 | met |
+| Input-referred noise at 1 MHz, 12 dB step, source resistance included, every corner | at most 20 | 19.078 | nV/rtHz | slow_hot | 13.429 | 19.078 | met |
+| Open-loop DC gain of the OTA under the feedback string and 2 pF | at least 62 | 64.59 | dB | slow_hot | 64.59 | 68.063 | met |
 
-The core rows at each corner, from the values.csv of the same run:
+The main rows at each corner, from the values.csv of the same run:
 
 | Row | typical | slow_cold | slow_hot | fast_hot | fast_cold | fs_hot_low |
 |---|---|---|---|---|---|---|
-| Open-loop gain (dB) | 66.18 | 66.16 | 63.59 | 65.48 | 68.75 | 63.19 |
-| 12 dB step (dB) | 12.03 | 12.06 | 12.06 | 11.99 | 11.99 | 11.98 |
-| Loop margin (deg) | 65.8 | 65.75 | 66.67 | 64.3 | 64.34 | 62.25 |
-| CM margin (deg) | 61.33 | 64.65 | 62.88 | 57.34 | 58.75 | 57.21 |
-| Output CM error (mV) | 0.8052 | 0.1826 | 2.219 | 2.112 | 0.4759 | 2.784 |
-| Model error (dB) | 0.0021 | 0.0024 | 0.0028 | 0.0021 | 0.0016 | 0.0028 |
+| Open-loop gain (dB) | 66.48 | 65.91 | 64.59 | 66.45 | 68.06 | 64.67 |
+| 12 dB step (dB) | 12.026 | 12.054 | 12.059 | 11.990 | 11.984 | 11.985 |
+| Bandwidth, 12 dB (MHz) | 20.08 | 16.03 | 15.15 | 25.07 | 26.78 | 22.80 |
+| Noise, 12 dB (nV/rtHz) | 16.34 | 15.25 | 19.08 | 16.98 | 13.43 | 17.30 |
+| Loop margin (deg) | 63.66 | 62.72 | 63.50 | 62.60 | 63.58 | 59.67 |
+| CM margin (deg) | 66.36 | 70.59 | 66.95 | 61.47 | 65.32 | 61.25 |
+| THD, 12 dB (dBc) | -85.9 | -80.4 | -69.1 | -88.5 | -94.2 | -69.2 |
+| Output CM error (mV) | 1.20 | 1.15 | 0.97 | 1.53 | 1.67 | 1.24 |
+| Model error (dB) | 0.0019 | 0.0024 | 0.0024 | 0.0015 | 0.0015 | 0.0023 |
 
-The drawn core alone (`signoff run signoff/illa_core.toml`) matches its schematics in LVS, is clean in DRC except the Gat.f items of its Wave gates, and gives a common-mode margin of 57.9 to 65.7 degrees on its extracted netlist. Its area is 26,780 um^2 for the OTA and 14,481 um^2 for the CMFB. That run ends in SIGNOFF OPEN, because the kit's extra DRC rule Gat.f flags every bent gate on Activ, which every Wave unit is. Those items stand in signoff/pending with a 'tool:' reason, and tests/test_layout_blocks.py checks that every Gat.f marker lies on a Wave gate. Nothing else is pending.
+The whole drawn amplifier (`signoff run signoff/illa_top.toml`) matches circuit/illa_amp.spice with its four blocks in LVS, is clean in DRC except the Gat.f items of its Wave gates, and holds these rows on the netlist extracted from its top cell, wiring included. Its area is 188,590 um^2 (377.6 um by 499.5 um). The differential and common-mode loops can't be opened in a flat extracted cell, so their stability is shown by the peaking of the closed loop:
 
-The drawn bias alone (`signoff run signoff/illa_blocks.toml`) matches its schematic in LVS, is clean in DRC, and ends in SIGNOFF PASS. Its area is 1,320 um^2 (46.6 um by 27.7 um). Its one row is the current that it feeds into a copy of the OTA's tail diode, with vbp loaded by the gates that it drives in the OTA and CMFB:
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| -3 dB bandwidth of the 12 dB step, whole amplifier extracted with its top-level wiring | at least 10 | 15.146 | MHz | slow_hot | 15.146 | 26.778 | met |
+| THD at 0.8 Vppd output and 1 MHz, 12 dB step, whole amplifier extracted with its top-level wiring | at most -50 | -69.084 | dBc | slow_hot | -94.209 | -69.084 | met |
+| Peak of the 0 dB step's differential response over its value at 100 kHz, which shows the differential loop's stability on the closed loop (a two-pole loop with 55 degrees of margin peaks by about 0.9 dB) | at most 1 | 0.71516 | dB | fs_hot_low | 0.44283 | 0.71516 | met |
+| Peak of the output common mode's response to vcm over its value at 100 kHz, which shows the common-mode loop's stability on the closed loop | at most 1 | 0.77312 | dB | fast_hot | 0.52813 | 0.77312 | met |
+
+The drawn core alone (`signoff run signoff/illa_core.toml`) matches its schematics in LVS, is clean in DRC except the Gat.f items of its Wave gates, and gives a common-mode margin of 61.4 to 71.3 degrees on its extracted netlist. Its area is 41,233 um^2 for the OTA and 24,175 um^2 for the CMFB.
+
+The bias and the network alone (`signoff run signoff/illa_blocks.toml`) match their schematics in LVS, are clean in DRC, and end in SIGNOFF PASS. Their areas are 1,320 um^2 and 36,734 um^2. The bias feeds a copy of the OTA's tail diode, with vbp loaded by the gates it drives, and the network's row is the 12 dB ratio of each extracted string read through its closed switch:
 
 | Corner | typical | slow_cold | slow_hot | fast_hot | fast_cold | fs_hot_low |
 |---|---|---|---|---|---|---|
-| Bias current (uA), window 12 to 32 | 20.37 | 12.43 | 20.52 | 31.08 | 19.42 | 27.41 |
+| Bias current (uA), window 12 to 32 | 20.37 | 12.43 | 20.52 | 31.08 | 19.41 | 27.41 |
+| 12 dB string ratio (dB), window 11.925 to 12.165 | 12.047 | 12.078 | 12.085 | 12.011 | 12.002 | 12.011 |
 
-The window is the span of corner currents at which the OTA and CMFB meet every row of signoff/illa.toml, rounded out to whole microamperes.
+The illa_core and illa_top runs end in SIGNOFF OPEN, because the kit's extra DRC rule Gat.f flags every bent gate on Activ, which every Wave unit is. Those items stand in signoff/pending with a 'tool:' reason, and tests/test_layout_blocks.py and tests/test_layout_top.py check that every Gat.f marker lies on a Wave gate. The pending list also names the two parts that the specification leaves for later work, the enclosed-gate core and the second channel.
 
 ## Model
 
@@ -151,9 +165,9 @@ make signoff    # synthesise the logic, compile the model, build the gm/ID table
 make test       # the same build, the RTL self-check in Icarus, then pytest
 ```
 
-The last line that `signoff run` prints is its verdict. Only SIGNOFF PASS is a sign-off. SIGNOFF OPEN means that every failure stands in signoff/pending, and SIGNOFF FAIL or SIGNOFF ERROR means that something is broken. `.ci/run` runs both commands and prints signoff/pending.
+The last line that `signoff run` prints is its verdict. Only SIGNOFF PASS is a sign-off. SIGNOFF OPEN means that every failure stands in signoff/pending, and SIGNOFF FAIL or SIGNOFF ERROR means that something is broken. `.ci/run` runs both commands and prints signoff/pending. `make signoff` prints the verdict of every configuration and fails if any ends in SIGNOFF FAIL or ERROR.
 
-To run one bench at one corner while you work, use `signoff sim signoff/illa.toml BENCH --corner typical`. `make signoff` takes about 7.5 minutes on 8 cores, most of it in the specification rows of signoff/illa.toml.
+To run one bench at one corner while you work, use `signoff sim signoff/illa.toml BENCH --corner typical`. The whole `.ci/run` took 11.9 minutes on 8 cores in a clean clone, most of it in the specification rows of signoff/illa.toml.
 
 ## Files
 

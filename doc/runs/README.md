@@ -1,20 +1,23 @@
 # Recorded runs
 
-The files here are the records of runs that are too long or too broad for CI. Each is written by a make target and is committed with its generator. crossings.txt and gain_mismatch.txt come from signoff/illa.toml and so simulate the drawn OTA and CMFB from their extracted layouts when build/gds holds them (`make layout`), and the other blocks from their schematics. Each file says which it used.
+The files here are the records of runs that are too long or too broad for CI. Each is written by a make target and is committed with its generator. crossings.txt and gain_mismatch.txt come from signoff/illa.toml and so simulate the four drawn blocks from their extracted layouts when build/gds holds them (`make layout`). Each file says which netlists it used.
 
 | File | Target | Generator | Run time on 8 cores |
 |---|---|---|---|
-| crossings.txt | `make crossings` | sizing/crossings.py | 47 s (98 runs, 4 at a time) |
+| crossings.txt | `make crossings` | sizing/crossings.py | 3.5 min (112 runs, 5 at a time) |
 | gain_mismatch.txt | `make gain-mismatch` | sizing/gain_mismatch.py | 35 s |
 | output_cm_mismatch.txt | `make outcm-mismatch` | the Makefile target | 22 s |
 | open_loop_hd3.txt | `make open-loop-hd3` | the Makefile target and benches/openloop_hd3.sp | 2.5 min |
 | model_spectrum.txt, model_spectrum_gain.csv, model_spectrum_distortion.csv | `make model-spectrum` | model/spectrum.py | 40 s (2 at a time) |
 | noise_density.txt | `make noise-density` | sizing/noise_density.py and benches/noise_sweep.sp | 7 s |
+| noise_density_before.txt | the same target on revision e78fc48, before the noise work | sizing/noise_density.py | kept as it was written |
+| noise_contributions.txt | `make noise-contributions` | sizing/noise_contrib.py and benches/noise_contrib.sp | 10 s |
+| top_wiring.txt | `make top-wiring` | sizing/wire_loads.py | 15 s |
 | fault_model_parameter.txt | `make fault-model-record` | the Makefile target | 15 s |
 
 ## Crossings
 
-`make crossings` writes build/crossings.toml, which includes signoff/illa.toml and adds each crossing as a `[[corner]]`, checks it with `signoff validate`, and runs the shortest bench of each block at every crossing, each run in its own folder under build/crossings/. The benches are startup (bias, at tramp 1e-6 and 1e-3 s), loop, gain and openloop (OTA with the network), and cmloop and outcm (CMFB). Typical passives are written by leaving res, cap and hbt out of the corner.
+`make crossings` writes build/crossings.toml, which includes signoff/illa.toml and adds each crossing as a `[[corner]]`, checks it with `signoff validate`, and runs the shortest bench of each block at every crossing, each run in its own folder under build/crossings/. The benches are startup (bias, at tramp 1e-6 and 1e-3 s), loop, gain, openloop and noise (OTA with the network), and cmloop and outcm (CMFB). Typical passives are written by leaving res, cap and hbt out of the corner.
 
 A figure that misses its row is written as MISSED and does not stop the target. A run that crashes, prints no figure or prints a line that can't be read is written as RUN FAILED, and the target then exits non-zero. Set `JOBS` to change how many runs go at once.
 
@@ -70,13 +73,21 @@ Note that these figures describe the model, whose distortion comes only from its
 
 ## Noise density
 
-`make noise-density` writes build/noise_density.toml, which includes signoff/illa.toml and adds benches/noise_sweep.sp as a bench, and runs it at typical. The deck sweeps the input-referred noise of the 12 dB step from 100 Hz to 100 MHz at 10 points a decade, with the 200 ohm source resistors included. The OTA and CMFB come from their extracted layouts, and the record keeps the line in which signoff names the cells taken from schematics.
+`make noise-density` writes build/noise_density.toml, which includes signoff/illa.toml and adds benches/noise_sweep.sp as a bench, and runs it at typical. The deck sweeps the input-referred noise of the 12 dB step from 100 Hz to 100 MHz at 10 points a decade, with the 200 ohm source resistors included. Every block comes from its extracted layout, and the record keeps the line in which signoff names the netlists. noise_density_before.txt is the same record made before the OTA and tap switches were resized for noise, with the OTA and CMFB extracted, and the plot draws both.
 
 ## Model under the planted segment fault
 
 `make fault-model-record` runs the model bench at typical twice, in this tree and in a copy under build/fault_model with tests/faults/string_segment_length.patch applied, and records the step gains of the transistors and of the model, the model's ideal ratios and its fitted second segment rp2. The fault moves rp2 from 3,199 to 3,996 ohm and the 6 dB step from 6.015 to 5.191 dB, and the model still follows the transistors within 0.003 dB. The copy is made with `git archive` of the last commit, so commit first.
 
+## Noise contributions
+
+`make noise-contributions` runs benches/noise_contrib.sp at typical, slow_hot and fs_hot_low on the schematic netlists, since extraction renumbers the devices that the groups are named by. The deck prints every device's noise sources at 1 MHz at the 12 dB step. sizing/noise_contrib.py adds each device's white and flicker sources in power, refers them to the input by the gain, groups them (strings, folding sources, pair, tap switches and so on), and refers the OTA's groups and the tap switches to the OTA input by the noise gain (1 + G) / G. A device whose sources do not add up to its total, or devices that do not add up to the output density, stop it with an error.
+
+## Top-level wiring
+
+`make top-wiring` extracts the top cell illa_amp and each block alone with `signoff extract`, and sizing/wire_loads.py takes, for each net between blocks, the capacitance that the whole cell's extraction puts on it less what the blocks' own extractions put on their ports. circuit/illa_amp.spice carries those figures, rounded up to 0.5 fF, as cparasitic loads, and benches/illa_open.spi carries the same loads for the loop benches. tests/test_layout_top.py checks that the loads cover the record and that the record keeps within the budgets of 50 fF on each OTA input and 200 fF on each output.
+
 ## Plots
 
-`make plots` runs doc/plots.py, which reads only model_spectrum_gain.csv, model_spectrum_distortion.csv and noise_density.txt and writes gain_vs_frequency.png, thd_vs_amplitude.png and noise_density.png into doc/plots/. Run it after either record changes. A missing or unreadable record stops it with an error.
+`make plots` runs doc/plots.py, which reads only model_spectrum_gain.csv, model_spectrum_distortion.csv, noise_density.txt and noise_density_before.txt and writes gain_vs_frequency.png, thd_vs_amplitude.png and noise_density.png into doc/plots/. Run it after either record changes. A missing or unreadable record stops it with an error.
 
