@@ -136,7 +136,7 @@ model/illa_amp.va is a Verilog-A model of the whole amplifier with the ports of 
 
 The `logic` bench (benches/logic.py) runs rtl/illa_gainctl.sv in Icarus through ngspice's d_cosim, driving the model's select inputs, and checks every clock cycle against a reference model of the rules: the tap of each settled code, make-before-break, the two-cycle filter on glitches and skew, and reset to 0 dB. Its fixed-seed sequence holds 2,000 random gain events and the directed cases. The same bench runs a reset test in Icarus on the RTL and on the synthesised netlist, with every input unknown until reset, and counts outputs still unknown after reset.
 
-flow/run.sh takes the gain control through the stock OpenROAD-flow-scripts flow for ihp-sg13g2 (`make flow`), with slow and fast corners repaired together. It then times the routed block with each Liberty corner loaded alone, on the flow's extracted SPEF, with a 5% early and late derate and flow/constraint.sdc at 50 MHz, and runs the kit's KLayout DRC on the final GDS. Density rules are left out of that DRC, because they are met by fill on the whole die. The asynchronous gain and rst_n pins are bounded to half a period, and sel[2:0] drive 20 fF each.
+flow/run.sh takes the gain control through the stock OpenROAD-flow-scripts flow for ihp-sg13g2 (`make flow`), with slow and fast corners repaired together. flow/constraint.sdc holds the 50 MHz clock, the 5% early and late derates, and port budgets counted from the mean clock arrival at the registers, which flow/post_cts.tcl reads again once the clock tree is built, so the flow's own repair sees all of them. The script then times the routed block with each Liberty corner loaded alone, the slow one on the flow's extracted RC raised by 11% and the fast one on it lowered by 11%, and runs the kit's KLayout DRC on the final GDS on one thread. Density rules are left out of that DRC, because they are met by fill on the whole die. The asynchronous gain and rst_n pins are bounded to half a period, and sel[2:0] drive 20 fF each.
 
 ## Planted faults
 
@@ -167,7 +167,7 @@ make test       # the same build, the RTL self-check in Icarus, then pytest
 
 The last line that `signoff run` prints is its verdict. Only SIGNOFF PASS is a sign-off. SIGNOFF OPEN means that every failure stands in signoff/pending, and SIGNOFF FAIL or SIGNOFF ERROR means that something is broken. `.ci/run` runs both commands and prints signoff/pending. `make signoff` prints the verdict of every configuration and fails if any ends in SIGNOFF FAIL or ERROR.
 
-To run one bench at one corner while you work, use `signoff sim signoff/illa.toml BENCH --corner typical`. The whole `.ci/run` took 11.9 minutes on 8 cores in a clean clone, most of it in the specification rows of signoff/illa.toml.
+To run one bench at one corner while you work, use `signoff sim signoff/illa.toml BENCH --corner typical`. The whole `.ci/run` took 14.1 minutes on 8 cores in a clean clone with an empty HOME, most of it in the specification rows of signoff/illa.toml.
 
 ## Files
 
