@@ -20,14 +20,14 @@ xcw1a gp 0 cparasitic c=2.5f
 xcw1b tp 0 cparasitic c=2.5f
 xcw2a gn 0 cparasitic c=2.5f
 xcw2b tn 0 cparasitic c=2.5f
-xcw3 outp 0 cparasitic c=29.5f
-xcw4 outn 0 cparasitic c=29.5f
-xcw5 ibias_ota 0 cparasitic c=17f
-xcw6 vbp 0 cparasitic c=16f
-xcw7 vbn 0 cparasitic c=11f
-xcw8 vbc 0 cparasitic c=9.5f
-xcw9a vcmfb 0 cparasitic c=5f
-xcw9b vcmfb_c 0 cparasitic c=5f
+xcw3 outp 0 cparasitic c=29f
+xcw4 outn 0 cparasitic c=28.5f
+xcw5 ibias_ota 0 cparasitic c=16.5f
+xcw6 vbp 0 cparasitic c=15.5f
+xcw7 vbn 0 cparasitic c=10.5f
+xcw8 vbc 0 cparasitic c=9f
+xcw9a vcmfb 0 cparasitic c=4.75f
+xcw9b vcmfb_c 0 cparasitic c=4.75f
 
 * injection sources, all off until a run turns one on
 vip gp tp dc 0 ac 0

@@ -11,11 +11,11 @@ xnet vdd vss inp inn outp outn in_p in_n sel0 sel6 sel12 illa_network
 * have no top-level wire in the top cell.
 XCW1 in_p vss cparasitic c=5f
 XCW2 in_n vss cparasitic c=5f
-XCW3 outp vss cparasitic c=29.5f
-XCW4 outn vss cparasitic c=29.5f
-XCW5 ibias_ota vss cparasitic c=17f
-XCW6 vbp vss cparasitic c=16f
-XCW7 vbn vss cparasitic c=11f
-XCW8 vbc vss cparasitic c=9.5f
-XCW9 vcmfb vss cparasitic c=10f
+XCW3 outp vss cparasitic c=29f
+XCW4 outn vss cparasitic c=28.5f
+XCW5 ibias_ota vss cparasitic c=16.5f
+XCW6 vbp vss cparasitic c=15.5f
+XCW7 vbn vss cparasitic c=10.5f
+XCW8 vbc vss cparasitic c=9f
+XCW9 vcmfb vss cparasitic c=9.5f
 .ends illa_amp
