@@ -72,16 +72,16 @@ The table is the spec/table.md of the `signoff run signoff/illa.toml` that `make
 | Gain of the 0 dB step at 100 kHz | at least -0.15, at most 0.15 | 0.016577 | dB | slow_hot | -0.01606 | 0.016577 | met |
 | Gain of the 6 dB step at 100 kHz | at least 5.871, at most 6.15 | 6.0355 | dB | slow_hot | 5.9862 | 6.0355 | met |
 | Gain of the 12 dB step at 100 kHz | at least 11.892, at most 12.15 | 12.059 | dB | slow_hot | 11.984 | 12.059 | met |
-| -3 dB bandwidth of the 12 dB step | at least 10 | 15.146 | MHz | slow_hot | 15.146 | 26.777 | met |
-| Supply to differential output rejection at 1 MHz, 12 dB step, worst mismatch sample | at least 40 | 62.333 | dB | slow_hot sample 7 | 62.333 | 81.33 | met |
+| -3 dB bandwidth of the 12 dB step | at least 10 | 15.146 | MHz | slow_hot | 15.146 | 26.776 | met |
+| Supply to differential output rejection at 1 MHz, 12 dB step, worst mismatch sample | at least 40 | 62.333 | dB | slow_hot sample 7 | 62.333 | 81.334 | met |
 | THD at 0.8 Vppd output and 1 MHz, 12 dB step | at most -50 | -69.085 | dBc | slow_hot | -94.209 | -69.085 | met |
 | Input-referred noise at 1 MHz, 12 dB step, source resistance included | at most 20 | 16.338 | nV/rtHz | typical | 16.338 | 16.338 | met |
-| Differential loop phase margin at the 0 dB step | at least 55 | 59.667 | deg | fs_hot_low | 59.667 | 63.662 | met |
-| Common-mode loop phase margin | at least 50 | 61.252 | deg | fs_hot_low | 61.252 | 70.594 | met |
+| Differential loop phase margin at the 0 dB step | at least 55 | 59.669 | deg | fs_hot_low | 59.669 | 63.664 | met |
+| Common-mode loop phase margin | at least 50 | 61.258 | deg | fs_hot_low | 61.258 | 70.6 | met |
 | Supply power | at most 3 | 1.5999 | mW | typical | 1.5999 | 1.5999 | met on the schematic |
-| Worst step gain error of a 1 MHz tone, whole circuit with its logic | at most 0.15 | 0.009689 | dB | typical | 0.009689 | 0.009689 | met on the schematic |
-| Worst step gain error of a 1 MHz tone, whole circuit with its logic, every corner | at most 0.25 | 0.047632 | dB | fast_cold | 0.009689 | 0.047632 | met on the schematic |
-| Time from the supply reaching its corner value until the bias current and the output common mode last enter 10% of their final values, or 0 if that was earlier | at most 10 | 0.47775 | us | slow_hot tramp=1e-06 | 0 | 0.47775 | met |
+| Worst step gain error of a 1 MHz tone, whole circuit with its logic | at most 0.15 | 0.0096887 | dB | typical | 0.0096887 | 0.0096887 | met on the schematic |
+| Worst step gain error of a 1 MHz tone, whole circuit with its logic, every corner | at most 0.25 | 0.047632 | dB | fast_cold | 0.0096887 | 0.047632 | met on the schematic |
+| Time from the supply reaching its corner value until the bias current and the output common mode last enter 10% of their final values, or 0 if that was earlier | at most 10 | 0.47771 | us | slow_hot tramp=1e-06 | 0 | 0.47771 | met |
 | Largest difference between the Verilog-A model's step gain and the transistors' at 100 kHz | at most 0.1 | 0.002438 | dB | slow_cold | 0.001517 | 0.002438 | met |
 | Failures of the self-checking logic testbench against its reference model | at most 0 | 0 |  | typical | 0 | 0 | met |
 | Outputs still unknown after reset, in Icarus | at most 0 | 0 |  | typical | 0 | 0 | met |
@@ -89,7 +89,7 @@ The table is the spec/table.md of the `signoff run signoff/illa.toml` that `make
 | Worst setup or hold slack of the routed logic at the fast corner, 5% derate | at least 0 | 0.1155 | ns | typical | 0.1155 | 0.1155 | met |
 | Routing and design-rule violations of the routed logic | at most 0 | 0 |  | typical | 0 | 0 | met |
 | Input-referred offset sigma at the 12 dB step, no trim | at most 2 | 0.62662 | mV | typical, sigma of 30 samples | 0.62662 | 0.62662 | met (stretch) |
-| Output spur from a 50 mV, 50 MHz square wave with 200 ps edges on the supply, against a 0.8 Vppd output | at most -60 | -78.714 | dBc | typical sample 4 | -85.315 | -78.714 | met (stretch) |
+| Output spur from a 50 mV, 50 MHz square wave with 200 ps edges on the supply, against a 0.8 Vppd output | at most -60 | -78.742 | dBc | typical sample 4 | -85.384 | -78.742 | met (stretch) |
 | Largest distance of the output common mode from vcm over the three steps | at most 10 | 1.6731 | mV | fast_cold | 0.96557 | 1.6731 | met |
 | Input-referred noise at 1 MHz, 12 dB step, source resistance included, every corner | at most 20 | 19.078 | nV/rtHz | slow_hot | 13.429 | 19.078 | met |
 | Open-loop DC gain of the OTA under the feedback string and 2 pF | at least 62 | 64.59 | dB | slow_hot | 64.59 | 68.063 | met |
@@ -102,8 +102,8 @@ The main rows at each corner, from the values.csv of the same run:
 | 12 dB step (dB) | 12.026 | 12.054 | 12.059 | 11.990 | 11.984 | 11.985 |
 | Bandwidth, 12 dB (MHz) | 20.08 | 16.03 | 15.15 | 25.07 | 26.78 | 22.80 |
 | Noise, 12 dB (nV/rtHz) | 16.34 | 15.25 | 19.08 | 16.98 | 13.43 | 17.30 |
-| Loop margin (deg) | 63.66 | 62.72 | 63.50 | 62.60 | 63.58 | 59.67 |
-| CM margin (deg) | 66.36 | 70.59 | 66.95 | 61.47 | 65.32 | 61.25 |
+| Loop margin (deg) | 63.66 | 62.73 | 63.50 | 62.60 | 63.58 | 59.67 |
+| CM margin (deg) | 66.37 | 70.60 | 66.96 | 61.47 | 65.33 | 61.26 |
 | THD, 12 dB (dBc) | -85.9 | -80.4 | -69.1 | -88.5 | -94.2 | -69.2 |
 | Output CM error (mV) | 1.20 | 1.15 | 0.97 | 1.53 | 1.67 | 1.24 |
 | Model error (dB) | 0.0019 | 0.0024 | 0.0024 | 0.0015 | 0.0015 | 0.0023 |
@@ -167,7 +167,7 @@ make test       # the same build, the RTL self-check in Icarus, then pytest
 
 The last line that `signoff run` prints is its verdict. Only SIGNOFF PASS is a sign-off. SIGNOFF OPEN means that every failure stands in signoff/pending, and SIGNOFF FAIL or SIGNOFF ERROR means that something is broken. `.ci/run` runs both commands and prints signoff/pending. `make signoff` prints the verdict of every configuration and fails if any ends in SIGNOFF FAIL or ERROR.
 
-To run one bench at one corner while you work, use `signoff sim signoff/illa.toml BENCH --corner typical`. The whole `.ci/run` took 14.1 minutes on 8 cores in a clean clone with an empty HOME, most of it in the specification rows of signoff/illa.toml.
+To run one bench at one corner while you work, use `signoff sim signoff/illa.toml BENCH --corner typical`. The whole `.ci/run` took 13.9 minutes on 8 cores in a clean clone with an empty HOME, most of it in the specification rows of signoff/illa.toml.
 
 ## Files
 
