@@ -103,17 +103,9 @@ build/gds/illa_amp.spice: circuit/illa_amp.spice $(BLOCKS:%=circuit/%.spice)
 top-wiring: layout
 	$(PYTHON) sizing/wire_loads.py
 
-build/gds/illa_ota.gds: circuit/illa_ota.spice layout/illa_ota.py $(LAYOUT_SOURCES)
-	$(PYTHON) layout/illa_ota.py --out $@
-
-build/gds/illa_cmfb.gds: circuit/illa_cmfb.spice layout/illa_cmfb.py $(LAYOUT_SOURCES)
-	$(PYTHON) layout/illa_cmfb.py --out $@
-
-build/gds/illa_bias.gds: circuit/illa_bias.spice layout/illa_bias.py $(LAYOUT_SOURCES)
-	$(PYTHON) layout/illa_bias.py --out $@
-
-build/gds/illa_network.gds: circuit/illa_network.spice layout/illa_network.py $(LAYOUT_SOURCES)
-	$(PYTHON) layout/illa_network.py --out $@
+# each block from its netlist by its own script
+$(BLOCKS:%=build/gds/%.gds): build/gds/%.gds: circuit/%.spice layout/%.py $(LAYOUT_SOURCES)
+	$(PYTHON) layout/$*.py --out $@
 
 layout-png: layout
 	$(PYTHON) layout/png.py build/gds/illa_ota.gds build/gds/illa_cmfb.gds doc/plots/illa_core_layout.png

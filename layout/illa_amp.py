@@ -43,7 +43,7 @@ PORTS = {"vdd": "illa_ota", "vss": "illa_ota", "outp": "illa_ota", "outn": "illa
 # Risers on Metal5: net, x (None for the centre of the lowest port, else the place asked for inside
 # the span that the ports share), width, and the blocks they land in, lowest first
 # The core's risers run from the bias down through the CMFB to the OTA's channel, the network's from
-# its switch edge up into the same channel. The outputs run beside the network to its far end.
+# its switch edge up into the same channel. build() carries the outputs on beside the network to its far end.
 RISERS = (
     ("in_p", None, RISER, ("illa_network", "illa_ota")),
     ("in_n", None, RISER, ("illa_network", "illa_ota")),
@@ -56,8 +56,8 @@ RISERS = (
     ("vss", -15.0, SUPPLY, ("illa_ota", "illa_cmfb", "illa_bias")),
     ("vbn", 25.0, RISER, ("illa_ota", "illa_cmfb")),
     ("vcmfb", -40.0, RISER, ("illa_ota", "illa_cmfb")),
-    ("outp", -92.0, RISER, ("illa_network", "illa_ota", "illa_cmfb")),
-    ("outn", 92.0, RISER, ("illa_network", "illa_ota", "illa_cmfb")),
+    ("outp", -92.0, RISER, ("illa_ota", "illa_cmfb")),
+    ("outn", 92.0, RISER, ("illa_ota", "illa_cmfb")),
 )
 
 
@@ -69,9 +69,10 @@ class Port:
 
 
 class Placed:
-    """A block's cell placed at an offset, optionally mirrored about x = 0, with its ports in top coordinates."""
+    """A block's cell placed at an offset, optionally mirrored about x = 0, with its ports in top coordinates.
+    The labels that name the ports are given apart, since the placed cell carries none."""
 
-    def __init__(self, cell, dy, mirror=False):
+    def __init__(self, cell, labels, dy, mirror=False):
         self.cell = cell
         self.dy = dy
         self.mirror = mirror
@@ -83,7 +84,7 @@ class Placed:
                           if (polygon.layer, polygon.datatype) == (spec["layer"], spec["datatype"])), None)
             if layer:
                 self.shapes.setdefault(layer, []).append(self.box(polygon.bounding_box()))
-        for label in cell.labels:
+        for label in labels:
             layer = TEXT_LAYERS.get(label.layer)
             if layer is None:
                 continue
@@ -212,12 +213,8 @@ def build(gds, out):
     placed = {}
     y = 0.0
     for name, mirror in (("illa_network", True), ("illa_ota", False), ("illa_cmfb", False), ("illa_bias", False)):
-        cell = cells[name]
-        (x0, y0), (x1, y1) = cell.bounding_box()
-        labelled = cell.copy(name + "_labelled")
-        labelled.add(*labels[name])
-        one = Placed(labelled, snap(y - y0), mirror)
-        one.cell = cell
+        (_, bottom), _ = cells[name].bounding_box()
+        one = Placed(cells[name], labels[name], snap(y - bottom), mirror)
         placed[name] = one
         y = one.extent[3] + GAP
 
@@ -225,11 +222,10 @@ def build(gds, out):
     for one in placed.values():
         top.cell.add(one.reference())
 
-    # Risers into the blocks' ports; the outputs land in the OTA and CMFB here
+    # Risers into the blocks' ports
     placed_x = {}
     for net, x, width, stops in RISERS:
-        landings = stops[1:] if net in ("outp", "outn") else stops
-        placed_x[net] = top.riser(net, x, width, [placed[name].port(net) for name in landings])
+        placed_x[net] = top.riser(net, x, width, [placed[name].port(net) for name in stops])
 
     # Outputs down beside the network to its far end
     network = placed["illa_network"]
