@@ -4,13 +4,13 @@
 import argparse
 import csv
 import sys
-import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from model import fit  # noqa: E402
+from sizing import simlog  # noqa: E402
 
 # Netlist behind each bench's figures
 TRANSISTORS = "bias, OTA, CMFB and network extracted, top-level wiring as estimated loads"
@@ -58,19 +58,13 @@ def progress(message):
     print(f"results: {message}", file=sys.stderr, flush=True)
 
 
-def read_rows(paths):
-    """Specification rows of the configuration files, by name."""
-    rows = {}
-    corners = []
-    for path in paths:
-        try:
-            data = tomllib.loads(Path(path).read_text())
-        except (OSError, tomllib.TOMLDecodeError) as error:
-            raise ResultsError(f"{path}: {error}") from None
-        for row in data.get("spec", []):
-            rows[row["name"]] = row
-        corners += [corner["name"] for corner in data.get("corner", [])]
-    return rows, corners
+def read_rows(config):
+    """Specification rows of a configuration and the files it includes, by name, and its corners."""
+    try:
+        corners, rows = simlog.load_config(Path(config).relative_to(ROOT), ROOT)
+    except simlog.SimLogError as error:
+        raise ResultsError(str(error)) from None
+    return {row["name"]: row for row in rows}, [corner["name"] for corner in corners]
 
 
 def read_values(path):
@@ -193,15 +187,14 @@ def build_parser():
 def main(argv=None):
     args = build_parser().parse_args(argv)
     run = Path(args.run)
-    rows, corners = read_rows([ROOT / "signoff/illa.limits.toml", ROOT / "signoff/illa.toml"])
+    rows, corners = read_rows(ROOT / "signoff/illa.toml")
 
     # Collect the figures
     progress(f"reading {run}")
     amplifier, missing = row_table(rows, read_values(run / "illa/spec/values.csv"), corners)
     sections = []
     for title, name, source in SECTIONS:
-        files = [ROOT / f"signoff/{name}.limits.toml", ROOT / f"signoff/{name}.toml"]
-        part_rows, part_corners = read_rows([path for path in files if path.is_file()])
+        part_rows, part_corners = read_rows(ROOT / f"signoff/{name}.toml")
         table, part_missing = row_table(part_rows, read_values(run / f"{name}/spec/values.csv"), part_corners, source)
         sections.append((f"{title} (signoff/{name}.toml)", table, part_missing))
     model = model_table(run / "illa/spec/model", corners)
