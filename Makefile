@@ -58,7 +58,8 @@ test: deps all logic-check
 	$(PYTHON) -m pytest tests
 
 # every configuration in signoff/, drawn blocks first
-CONFIGS = signoff/illa_core.toml signoff/illa_blocks.toml signoff/illa_top.toml signoff/illa.toml
+CONFIGS = signoff/illa_core.toml signoff/illa_core_elt.toml signoff/illa_blocks.toml signoff/illa_top.toml \
+          signoff/illa.toml signoff/illa_elt.toml
 
 signoff: deps all layout
 	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
@@ -79,13 +80,15 @@ gain-mismatch:
 	$(PYTHON) sizing/gain_mismatch.py
 
 # drawn blocks
-LAYOUT_SOURCES = layout/place.py layout/parts.py layout/route.py layout/wave.py layout/pcells.py layout/netlist.py layout/rules.py sizing/wave.py
+LAYOUT_SOURCES = layout/place.py layout/parts.py layout/route.py layout/wave.py layout/elt.py layout/pcells.py layout/netlist.py \
+                 layout/rules.py sizing/wave.py
 
 .PHONY: layout layout-png
 
 BLOCKS = illa_bias illa_ota illa_cmfb illa_network
+ELT_BLOCKS = illa_ota illa_cmfb
 
-layout: deps $(BLOCKS:%=build/gds/%.gds) build/gds/illa_amp.gds build/gds/illa_amp.spice
+layout: deps $(BLOCKS:%=build/gds/%.gds) build/gds/illa_amp.gds build/gds/illa_amp.spice $(ELT_BLOCKS:%=build/gds/%_elt.gds)
 
 # top cell from the drawn blocks, and its schematic with the blocks' subcircuits for LVS
 build/gds/illa_amp.gds: layout/illa_amp.py $(BLOCKS:%=build/gds/%.gds)
@@ -106,6 +109,10 @@ top-wiring: layout
 # each block from its netlist by its own script
 $(BLOCKS:%=build/gds/%.gds): build/gds/%.gds: circuit/%.spice layout/%.py $(LAYOUT_SOURCES)
 	$(PYTHON) layout/$*.py --out $@
+
+# the enclosed-gate core, drawn by the same scripts with the other unit
+$(ELT_BLOCKS:%=build/gds/%_elt.gds): build/gds/%_elt.gds: circuit/%_elt.spice layout/%.py $(LAYOUT_SOURCES)
+	$(PYTHON) layout/$*.py --unit elt --netlist $< --out $@
 
 layout-png: layout
 	$(PYTHON) layout/png.py build/gds/illa_ota.gds build/gds/illa_cmfb.gds doc/plots/illa_core_layout.png

@@ -1,4 +1,4 @@
-# Gat.f markers against the drawn Wave gates
+# Gat.f markers against the drawn unit gates
 
 import os
 import re
@@ -12,7 +12,7 @@ import gdstk
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 DECK = PDK_ROOT / "ihp-sg13g2/libs.tech/klayout/tech/drc/rule_decks/sg13g2_maximal.drc"
 ACTIV, POLY = (1, 0), (5, 0)
-WAVE_PREFIX = "wave_"
+UNIT_PREFIXES = ("wave_", "elt_")
 
 
 def run_deck(gds, top, folder):
@@ -33,7 +33,7 @@ def run_deck(gds, top, folder):
 
 
 def markers(report, rule="Gat.f"):
-    """Polygons of one rule's markers in a KLayout report."""
+    """Outlines of one rule's markers in a KLayout report, each as its hull and a list of holes."""
     root = ElementTree.parse(report).getroot()
     found = []
     for item in root.iterfind("items/item"):
@@ -42,15 +42,17 @@ def markers(report, rule="Gat.f"):
         for value in item.iterfind("values/value"):
             text = value.text or ""
             if text.startswith("polygon:"):
-                points = re.findall(r"(-?[\d.e+-]+),(-?[\d.e+-]+)", text)
-                found.append([(float(x), float(y)) for x, y in points])
+                # An enclosed gate's marker has a hole, written after a slash
+                rings = [[(float(x), float(y)) for x, y in re.findall(r"(-?[\d.e+-]+),(-?[\d.e+-]+)", ring)]
+                         for ring in text.split("/")]
+                found.append((rings[0], rings[1:]))
             else:
                 raise ValueError(f"unexpected marker {text[:60]!r}")
     return found
 
 
-def wave_gates(gds, top):
-    """Gate regions (GatPoly on Activ) of every placed Wave unit, in top's coordinates."""
+def unit_gates(gds, top):
+    """Gate regions (GatPoly on Activ) of every placed Wave or enclosed-gate unit, in top's coordinates."""
     library = gdstk.read_gds(str(gds))
     cells = {cell.name: cell for cell in library.cells}
     gates = []
@@ -59,7 +61,7 @@ def wave_gates(gds, top):
         for reference in cell.references:
             child = reference.cell if isinstance(reference.cell, gdstk.Cell) else cells[reference.cell]
             step = transforms + [reference]
-            if child.name.startswith(WAVE_PREFIX):
+            if child.name.startswith(UNIT_PREFIXES):
                 polygons = child.get_polygons(include_paths=True)
                 poly = [p for p in polygons if (p.layer, p.datatype) == POLY]
                 active = [p for p in polygons if (p.layer, p.datatype) == ACTIV]
@@ -71,7 +73,7 @@ def wave_gates(gds, top):
                 walk(child, step)
 
     top_cell = cells[top]
-    if top_cell.name.startswith(WAVE_PREFIX):
+    if top_cell.name.startswith(UNIT_PREFIXES):
         polygons = top_cell.get_polygons()
         gates += gdstk.boolean([p for p in polygons if (p.layer, p.datatype) == POLY],
                                [p for p in polygons if (p.layer, p.datatype) == ACTIV], "and")
@@ -93,14 +95,14 @@ def apply(reference, polygon):
 
 
 def unexplained(gds, top, folder):
-    """Gat.f markers that lie on no Wave gate, and the count of markers found."""
+    """Gat.f markers that lie on no unit gate, and the count of markers found."""
     found = markers(run_deck(gds, top, folder))
-    gates = wave_gates(gds, top)
+    gates = unit_gates(gds, top)
     stray = []
-    for points in found:
-        marker = gdstk.Polygon(points)
+    for hull, holes in found:
+        marker = gdstk.boolean(gdstk.Polygon(hull), [gdstk.Polygon(hole) for hole in holes], "not")
         if not any(not gdstk.boolean(marker, gate, "not", precision=1e-4) for gate in gates):
-            stray.append(points)
+            stray.append(hull)
     return stray, len(found), len(gates)
 
 

@@ -40,11 +40,11 @@ def roles(devices):
     return found
 
 
-def build(source, out):
+def build(source, out, unit="wave"):
     ports, listed = netlist.read(source, "illa_cmfb")
     devices = {device.name: device for device in listed if device.model != "cparasitic"}
     block = Block("illa_cmfb")
-    floor = Floor(block, Builder("cmfb"), devices)
+    floor = Floor(block, Builder("cmfb", unit), devices)
     role = roles(devices)
     if len(role["pair0"]) != len(role["pair1"]) or len(role["tail0"]) != len(role["tail1"]):
         raise ValueError("the replica's sides differ in unit count")
@@ -87,7 +87,8 @@ def build(source, out):
 
 
 def main(argv=None):
-    return place.command(build, "draw the ILLA CMFB", ROOT / "circuit/illa_cmfb.spice", ROOT / "build/gds/illa_cmfb.gds", argv)
+    return place.command(build, "draw the ILLA CMFB", ROOT / "circuit/illa_cmfb.spice", ROOT / "build/gds/illa_cmfb.gds", argv,
+                         units=True)
 
 
 if __name__ == "__main__":

@@ -45,11 +45,11 @@ def roles(devices):
     return found
 
 
-def build(source, out):
+def build(source, out, unit="wave"):
     ports, listed = netlist.read(source, "illa_ota")
     devices = {device.name: device for device in listed if device.model != "cparasitic"}
     block = Block("illa_ota")
-    floor = Floor(block, Builder("ota"), devices)
+    floor = Floor(block, Builder("ota", unit), devices)
     role = roles(devices)
     if len(role["pair_a"]) != len(role["pair_b"]):
         raise ValueError("the pair's sides differ in unit count")
@@ -92,7 +92,8 @@ def build(source, out):
 
 
 def main(argv=None):
-    return place.command(build, "draw the ILLA OTA", ROOT / "circuit/illa_ota.spice", ROOT / "build/gds/illa_ota.gds", argv)
+    return place.command(build, "draw the ILLA OTA", ROOT / "circuit/illa_ota.spice", ROOT / "build/gds/illa_ota.gds", argv,
+                         units=True)
 
 
 if __name__ == "__main__":

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import gdstk
 
-from layout import netlist, parts
+from layout import elt, netlist, parts
 from layout import rules as r
 from layout.wave import snap
 from sizing import wave as sizing
@@ -19,11 +19,18 @@ TIE_RISE = 2.0
 DUMMY = {"d": "vss", "g": "vss", "s": "vss", "b": "vss"}
 
 
-class Builder:
-    """Parts for the devices of one subcircuit, one cell per distinct size."""
+UNITS = ("wave", "elt")
 
-    def __init__(self, prefix):
+
+class Builder:
+    """Parts for the devices of one subcircuit, one cell per distinct size. The pair and tail units are
+    Wave units, or enclosed-gate units of the same size when unit is "elt"."""
+
+    def __init__(self, prefix, unit="wave"):
+        if unit not in UNITS:
+            raise ValueError(f"unknown unit {unit!r}, expected one of {UNITS}")
         self.prefix = prefix
+        self.unit = unit
         self.cache = {}
 
     def part(self, device):
@@ -31,9 +38,12 @@ class Builder:
         model = device.model
         if model in ("sg13_lv_nmos", "sg13_lv_pmos"):
             w, l, ng = netlist.value(p["w"]), netlist.value(p["l"]), int(p.get("ng", 1))
-            for unit, size in (("wave_pair_unit", PAIR_UNIT), ("wave_tail_unit", TAIL_UNIT)):
+            for role, size in (("pair", PAIR_UNIT), ("tail", TAIL_UNIT)):
                 if is_unit(device, size):
-                    return self.cached(unit, lambda: parts.wave_part(unit, size[0] / UM, size[1] / UM))
+                    if self.unit == "elt":
+                        return self.cached(f"elt_{role}_unit", lambda: elt.part(f"elt_{role}_unit", role))
+                    return self.cached(f"wave_{role}_unit",
+                                       lambda: parts.wave_part(f"wave_{role}_unit", size[0] / UM, size[1] / UM))
             kind = "nmos" if model.endswith("nmos") else "pmos"
             name = f"{self.prefix}_{kind}_w{w:g}_l{l:g}_ng{ng}".replace(".", "p")
             return self.cached(name, lambda: parts.mos(name, kind, w, l, ng))
@@ -104,7 +114,7 @@ class Floor:
         top = y
         for name, part in made:
             centre = x + width(part) / 2
-            mirror = mirror_right and part.kind not in ("wave", "cmim") and centre > 0.01
+            mirror = mirror_right and part.kind not in ("wave", "elt", "cmim") and centre > 0.01
             if name is None:
                 self.block.place(f"dummy_{len(self.block.placed)}", part, snap(x), snap(y), dict(dummy), mirror=mirror)
             else:
@@ -251,11 +261,17 @@ def finish(block, ports, channel, order, out, local=()):
     return tracks
 
 
-def command(build, description, netlist_path, out_path, argv=None):
-    """Command line of a block script: draw the netlist's block into a GDS file."""
+def command(build, description, netlist_path, out_path, argv=None, units=False):
+    """Command line of a block script: draw the netlist's block into a GDS file, with a choice of
+    pair and tail unit where the block has them."""
     parser = argparse.ArgumentParser(description=description)
     parser.add_argument("--netlist", type=Path, default=netlist_path)
     parser.add_argument("--out", type=Path, default=out_path)
+    if units:
+        parser.add_argument("--unit", choices=UNITS, default="wave", help="unit drawn for the pair and tail devices")
     arguments = parser.parse_args(argv)
-    build(arguments.netlist, arguments.out)
+    if units:
+        build(arguments.netlist, arguments.out, arguments.unit)
+    else:
+        build(arguments.netlist, arguments.out)
     return 0
