@@ -100,6 +100,12 @@ build/gds/illa_amp.spice: circuit/illa_amp.spice $(BLOCKS:%=circuit/%.spice)
 	  for block in $(BLOCKS); do echo; cat circuit/$$block.spice; done; \
 	  echo; grep -v cparasitic circuit/illa_amp.spice; } > $@
 
+# Record the Wave and enclosed-gate units side by side
+.PHONY: unit-comparison
+
+unit-comparison: layout
+	$(PYTHON) sizing/unit_compare.py
+
 # Record the top-level wiring capacitance from the extractions
 .PHONY: top-wiring
 

@@ -3,6 +3,7 @@
 
 import argparse
 import csv
+import json
 import sys
 from pathlib import Path
 
@@ -10,7 +11,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from model import fit  # noqa: E402
-from sizing import simlog  # noqa: E402
+from sizing import simlog, unit_compare  # noqa: E402
 
 # Netlist behind each bench's figures
 TRANSISTORS = "bias, OTA, CMFB and network extracted, top-level wiring as estimated loads"
@@ -25,12 +26,38 @@ SOURCES = {
     "ratio": "network extracted",
 }
 
+# The same netlists with the enclosed-gate OTA and CMFB
+ELT_SOURCES = {bench: text.replace("OTA, CMFB", "enclosed-gate OTA and CMFB").replace("OTA and CMFB", "enclosed-gate OTA and CMFB")
+               for bench, text in SOURCES.items()}
+ELT_TRANSISTORS = TRANSISTORS.replace("OTA, CMFB", "enclosed-gate OTA and CMFB")
+
 # Configurations after the amplifier's own: title, configuration and the source of every row
 SECTIONS = [
     ("Drawn core", "illa_core", None),
+    ("Drawn enclosed-gate core", "illa_core_elt", "enclosed-gate OTA and CMFB extracted"),
     ("Bias and network alone", "illa_blocks", None),
     ("Whole amplifier drawn", "illa_top", "whole amplifier extracted with its top-level wiring"),
+    ("Amplifier with the enclosed-gate core", "illa_elt", dict(ELT_SOURCES, default=ELT_TRANSISTORS)),
 ]
+
+# Wave and enclosed-gate cores: unit figures from the unit record, then rows of the two amplifier runs
+UNIT_TABLE = ROOT / "doc/runs/unit_comparison.csv"
+UNIT_RUN = "make unit-comparison, each unit drawn and extracted alone"
+UNIT_FIGURES = [
+    ("footprint, tie ring included (um^2)", "area_um2", "{:.1f}"),
+    ("extracted W (um)", "w_um", "{:.3f}"),
+    ("extracted L (um)", "l_um", "{:.3f}"),
+    ("drain area ad (um^2)", "ad_um2", "{:.2f}"),
+    ("drain perimeter pd (um)", "pd_um", "{:.2f}"),
+    ("source area as (um^2)", "as_um2", "{:.2f}"),
+    ("source perimeter ps (um)", "ps_um", "{:.2f}"),
+    ("gate capacitance at 0.5 V (fF)", "cgg_ff", "{:.1f}"),
+    ("drain capacitance at 0.5 V (fF)", "cdd_ff", "{:.1f}"),
+]
+CORE_AREAS = [("OTA area (um^2)", "illa_ota"), ("CMFB area (um^2)", "illa_cmfb")]
+COMPARED_ROWS = {"gain12": ("typical", "worst corner"), "bandwidth12": ("typical", "worst corner"),
+                 "loop_pm": ("typical", "worst corner"), "cm_pm": ("typical", "worst corner"),
+                 "noise12": ("typical",), "noise12_corners": ("worst corner",), "thd12": ("typical", "worst corner")}
 
 MODEL_PARAMETERS = [
     ("a0", "OTA DC gain", 1, "{:.0f}"),
@@ -142,6 +169,9 @@ def figure_text(value):
 
 
 def row_table(rows, values, corners, source=None):
+    """Each row's worst figure at every corner. source names the netlist of every row, or is a dict of it
+    by bench with a default."""
+    sources = source if isinstance(source, dict) else dict(SOURCES, default=source or TRANSISTORS)
     lines = []
     for name, row in rows.items():
         if name not in values:
@@ -150,10 +180,74 @@ def row_table(rows, values, corners, source=None):
         worst = worst_by_corner(row, values[name], corners)
         cells = [row["about"] + (" (stretch)" if row.get("stretch") else ""), limit_text(row), row.get("unit", "")]
         cells += [figure_text(worst[corner]) if corner in worst else "" for corner in corners]
-        cells.append(source or SOURCES.get(bench, TRANSISTORS))
+        cells.append(source if isinstance(source, str) else sources.get(bench, sources["default"]))
         lines.append(cells)
     missing = [name for name in rows if name not in values]
     return rst_table(["Row", "Limit", "Unit"] + corners + ["Netlist"], lines), missing
+
+
+def worst_corner(row, by_corner):
+    """The corner and figure that lie furthest outside, or nearest an edge of, a row's limits."""
+    if "max" in row and "min" not in row:
+        corner = max(by_corner, key=by_corner.get)
+    elif "min" in row and "max" not in row:
+        corner = min(by_corner, key=by_corner.get)
+    else:
+        corner = min(by_corner, key=lambda name: min(by_corner[name] - row["min"], row["max"] - by_corner[name]))
+    return corner, by_corner[corner]
+
+
+def read_areas(path):
+    """Block areas (um^2) that signoff's LVS reported in a report.json."""
+    path = Path(path)
+    try:
+        figures = json.loads(path.read_text())["figures"]
+    except (OSError, ValueError, KeyError, TypeError) as error:
+        raise ResultsError(f"{path}: no figures ({error})") from None
+    areas = {key.removesuffix(".area_um2"): value for key, value in figures.items() if key.endswith(".area_um2")}
+    if not areas:
+        raise ResultsError(f"{path}: no area figure")
+    return areas
+
+
+def comparison_table(units, areas, rows, values, corners):
+    """Wave and enclosed-gate cores side by side. units is the unit record by (unit, core), areas the block
+    areas by core, values the figures of each amplifier run by core."""
+    lines = []
+    for unit, label in (("pair", "Pair unit"), ("tail", "Tail unit")):
+        for text, key, form in UNIT_FIGURES:
+            cells = [form.format(units[(unit, core)][key]) for core in ("wave", "elt")]
+            if key == "w_um":
+                text += f", target {units[(unit, 'wave')]['w_target_um']:.3f} um"
+            lines.append([f"{label} {text}"] + cells + [UNIT_RUN])
+    for text, block in CORE_AREAS:
+        cells = []
+        for core in ("wave", "elt"):
+            if block not in areas[core]:
+                raise ResultsError(f"no area of {block} in the {core} core's run")
+            cells.append(f"{areas[core][block]:,.0f}")
+        lines.append([text] + cells + ["LVS of signoff/illa_core.toml and signoff/illa_core_elt.toml, drawn"])
+    for name in COMPARED_ROWS:
+        row = rows[name]
+        found = {}
+        for core in ("wave", "elt"):
+            if name not in values[core]:
+                raise ResultsError(f"no figure of {name} in the {core} core's run")
+            found[core] = worst_by_corner(row, values[core][name], corners)
+        unit = f" ({row['unit']})" if row.get("unit") else ""
+        for label in COMPARED_ROWS[name]:
+            cells = []
+            for core in ("wave", "elt"):
+                if label == "typical":
+                    if "typical" not in found[core]:
+                        raise ResultsError(f"no typical figure of {name} in the {core} core's run")
+                    cells.append(figure_text(found[core]["typical"]))
+                else:
+                    corner, value = worst_corner(row, found[core])
+                    cells.append(f"{figure_text(value)} ({corner})")
+            lines.append([f"{name}{unit}, {label}"] + cells
+                         + ["signoff/illa.toml and signoff/illa_elt.toml of the same make signoff, extracted"])
+    return rst_table(["Figure", "Wave core", "Enclosed-gate core", "Run"], lines)
 
 
 def read_card(path):
@@ -198,6 +292,13 @@ def main(argv=None):
         table, part_missing = row_table(part_rows, read_values(run / f"{name}/spec/values.csv"), part_corners, source)
         sections.append((f"{title} (signoff/{name}.toml)", table, part_missing))
     model = model_table(run / "illa/spec/model", corners)
+    try:
+        units = unit_compare.read_table(UNIT_TABLE)
+    except unit_compare.CompareError as error:
+        raise ResultsError(str(error)) from None
+    areas = {"wave": read_areas(run / "illa_core/report.json"), "elt": read_areas(run / "illa_core_elt/report.json")}
+    values = {"wave": read_values(run / "illa/spec/values.csv"), "elt": read_values(run / "illa_elt/spec/values.csv")}
+    comparison = comparison_table(units, areas, rows, values, corners)
 
     # Write the generated include
     text = [
@@ -215,6 +316,7 @@ def main(argv=None):
         text += [title, "-" * len(title), "", table]
         if part_missing:
             text += ["Rows with no figure in this run: " + ", ".join(part_missing) + ".", ""]
+    text += ["Wave and enclosed-gate cores", "----------------------------", "", comparison]
     text += ["Model parameters fitted by the model bench", "------------------------------------------", "", model]
     Path(args.out).write_text("\n".join(text))
     progress(f"wrote {args.out}")

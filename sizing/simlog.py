@@ -175,7 +175,8 @@ def rows_by_figure(rows, bench):
 def netlist_origin(text, cells):
     """Sentence naming which cells a signoff sim run took from schematics and which from layouts."""
     found = re.findall(r"^Not a sign-off\. Schematic of (.+?); runs in ", text, re.M)
-    drawn_only = re.findall(r"^Not a sign-off\. Configured netlists; runs in ", text, re.M)
+    # kind models prints "Configured", kind analog "Extracted", where no cell came from a schematic
+    drawn_only = re.findall(r"^Not a sign-off\. (?:Configured|Extracted) netlists; runs in ", text, re.M)
     if drawn_only and found:
         raise SimLogError("runs used different netlists: some took schematics and some none")
     if drawn_only:

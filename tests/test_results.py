@@ -54,3 +54,55 @@ def test_model_card():
     assert results.read_card(CASES / "model_card_good.card") == {"a0": 2038.06, "gbw": 1.0071e8}
     with pytest.raises(results.ResultsError):
         results.read_card(CASES / "model_card_garbled.card")
+
+
+# Wave and enclosed-gate comparison
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_corner_either_order(order):
+    by_corner = dict(list({"typical": 63.6, "fs_hot_low": 59.7, "slow_hot": 63.5}.items())[::order])
+    assert results.worst_corner({"min": 55}, by_corner) == ("fs_hot_low", 59.7)
+    assert results.worst_corner({"max": 70}, by_corner) == ("typical", 63.6)
+    assert results.worst_corner({"min": 59, "max": 66}, by_corner) == ("fs_hot_low", 59.7)
+
+
+def test_areas_of_a_report():
+    assert results.read_areas(CASES / "report_areas.json") == {"illa_cmfb": 24174.9, "illa_ota": 41233.3}
+
+
+@pytest.mark.parametrize("name", ["report_no_area.json", "report_truncated.json", "no_such_report.json"])
+def test_bad_report_is_refused(name):
+    with pytest.raises(results.ResultsError):
+        results.read_areas(CASES / name)
+
+
+def comparison(values):
+    from sizing import unit_compare
+    units = unit_compare.read_table(CASES / "unit_comparison_good.csv")
+    areas = {"wave": {"illa_ota": 41233.3, "illa_cmfb": 24174.9}, "elt": {"illa_ota": 41388.0, "illa_cmfb": 24231.0}}
+    rows = {name: {"min": 0} for name in results.COMPARED_ROWS}
+    rows["thd12"] = {"max": -50, "unit": "dBc"}
+    return results.comparison_table(units, areas, rows, values, CORNERS)
+
+
+def test_comparison_puts_each_core_in_its_column():
+    figures = {name: [("typical", 10.0), ("slow_hot", 9.0)] for name in results.COMPARED_ROWS}
+    wave = dict(figures, thd12=[("typical", -85.9), ("slow_hot", -69.1)])
+    elt = dict(figures, thd12=[("typical", -86.5), ("slow_hot", -70.2)])
+    table = comparison({"wave": wave, "elt": elt})
+    print(table)
+    lines = table.splitlines()
+    start = lines.index("   * - thd12 (dBc), worst corner")
+    assert lines[start + 1:start + 3] == ["     - -69.1 (slow_hot)", "     - -70.2 (slow_hot)"]
+    start = lines.index("   * - Pair unit drain area ad (um^2)")
+    assert lines[start + 1:start + 3] == ["     - 25.28", "     - 32.97"]
+    start = lines.index("   * - OTA area (um^2)")
+    assert lines[start + 1:start + 3] == ["     - 41,233", "     - 41,388"]
+
+
+def test_comparison_refuses_a_missing_row():
+    figures = {name: [("typical", 10.0)] for name in results.COMPARED_ROWS}
+    elt = dict(figures)
+    del elt["loop_pm"]
+    with pytest.raises(results.ResultsError):
+        comparison({"wave": figures, "elt": elt})

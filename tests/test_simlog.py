@@ -165,12 +165,18 @@ def test_config_cells_reads_library(tmp_path):
         simlog.config_cells("b.toml", tmp_path)
 
 
-def test_netlist_origin_with_every_cell_drawn():
-    text = "gain typical: gain0_db=0.01\nNot a sign-off. Configured netlists; runs in build/x/spec\n"
+@pytest.mark.parametrize("word", ["Configured", "Extracted"])
+def test_netlist_origin_with_every_cell_drawn(word):
+    text = f"gain typical: gain0_db=0.01\nNot a sign-off. {word} netlists; runs in build/x/spec\n"
     sentence = simlog.netlist_origin(text, CELLS)
     print(sentence)
     assert sentence.startswith(", ".join(CELLS))
     assert "extracted layouts" in sentence and "schematic" not in sentence
+
+
+def test_netlist_origin_refuses_an_unknown_netlist_line():
+    with pytest.raises(simlog.SimLogError):
+        simlog.netlist_origin("Not a sign-off. Imagined netlists; runs in build/x/spec\n", CELLS)
 
 
 def test_netlist_origin_refuses_drawn_and_schematic_runs_together():
