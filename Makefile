@@ -105,6 +105,7 @@ build/gds/illa_amp.spice: circuit/illa_amp.spice $(BLOCKS:%=circuit/%.spice)
 
 unit-comparison: layout
 	$(PYTHON) sizing/unit_compare.py
+	$(PYTHON) layout/png.py build/gds/wave_pair_unit.gds build/gds/elt_pair_unit.gds doc/plots/pair_units_layout.png --size 800x360
 
 # Record the top-level wiring capacitance from the extractions
 .PHONY: top-wiring
@@ -122,6 +123,7 @@ $(ELT_BLOCKS:%=build/gds/%_elt.gds): build/gds/%_elt.gds: circuit/%_elt.spice la
 
 layout-png: layout
 	$(PYTHON) layout/png.py build/gds/illa_ota.gds build/gds/illa_cmfb.gds doc/plots/illa_core_layout.png
+	$(PYTHON) layout/png.py build/gds/illa_ota_elt.gds build/gds/illa_cmfb_elt.gds doc/plots/illa_core_elt_layout.png
 	$(PYTHON) layout/png.py build/gds/illa_network.gds doc/plots/illa_network_layout.png --size 700x1000
 	$(PYTHON) layout/png.py build/gds/illa_amp.gds doc/plots/illa_amp_layout.png --size 700x940
 

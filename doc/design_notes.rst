@@ -668,3 +668,62 @@ Cause
 
 Fix
    layout/pcells.py loads the library with a temporary folder of its own.
+
+Gat.f markers of the enclosed gates read as stray
+-------------------------------------------------
+
+Symptom
+   The project's Gat.f check reported every marker of an enclosed-gate unit
+   as lying on no unit gate, although the kit's deck put exactly one marker
+   on each gate ring.
+
+Cause
+   The marker of a closed ring is a polygon with a hole, which KLayout writes
+   as the hull and the hole separated by a slash. The reader took every
+   point as one outline, so the marker covered the drain as well and did not
+   fit inside the gate.
+
+Fix
+   layout/gatf.py reads the hull and each hole apart and tests the hull less
+   its holes against the unit gates. The Wave markers read as before.
+
+Enclosed-gate unit wider than the mean edge length gives
+--------------------------------------------------------
+
+Symptom
+   A ring of the Wave pair unit's L with the inner apothem that the mean of
+   the two octagons' edge lengths gives (3.27 um) extracted at 25.90 um, 3%
+   above the 25.15 um it must replace, and LVS against the Wave size failed.
+   At 3.19 um, scaled from an earlier probe ring that extracted 2.2% wide at
+   3.27 um, it still extracted 0.85% wide.
+
+Cause
+   Magic pairs facing source and drain edges of a closed ring and adds a
+   corner allowance, so it follows no closed formula. The drawn unit differs
+   from the probe ring in its gate leg, source band and contacts, and which
+   of them moves W was not separated.
+
+Fix
+   Each unit size is trimmed by extraction (``python -m layout.elt trim``),
+   which steps the inner apothem on the 5 nm grid until two neighbouring
+   points bracket the target. The pair unit is drawn at 3.155 um (25.135 um,
+   0.06% under 25.15 um) and the tail unit at 2.710 um (21.56 um exactly),
+   and tests/test_layout_elt.py holds both within 0.5%. The planted fault
+   elt_unit_untrimmed draws the mean-edge apothem again, and LVS of
+   signoff/illa_core_elt.toml catches it.
+
+Unit record that read no netlist line
+-------------------------------------
+
+Symptom
+   The first run of ``make unit-comparison`` stopped with "signoff sim
+   printed no netlist line" although the bench had printed every figure.
+
+Cause
+   For a configuration of kind analog, ``signoff sim`` ends with "Extracted
+   netlists", and sizing/simlog.py knew only the "Configured netlists" line
+   of kind models.
+
+Fix
+   sizing/simlog.py takes either line as every cell drawn, and still refuses
+   any other.
