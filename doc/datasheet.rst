@@ -384,6 +384,67 @@ The areas are signoff's figures from the extracted cells of the same run.
 
    Drawn OTA (left) and CMFB (right).
 
+Enclosed-gate core
+------------------
+
+The enclosed-gate core is the same OTA and CMFB with every Wave unit of the
+pairs and tails replaced by an enclosed-gate (annular) NMOS unit of the same
+L and W. circuit/illa_ota_elt.spice and circuit/illa_cmfb_elt.spice hold it,
+and the block scripts draw it with ``--unit elt`` in the same common-centroid
+arrays and mirror-symmetric rows as the Wave core. Each unit is a regular
+octagon gate ring on the 5 nm grid with the drain inside, the source outside,
+one gate leg straight across the source to its contact and a substrate tie
+ring. Magic's width of a closed ring follows no closed formula, so each size
+is trimmed by extraction (``python -m layout.elt trim``): the pair unit has an
+inner apothem of 3.155 um and extracts at 25.135 um by 1.05 um, and the tail
+unit 2.710 um and 21.56 um by 0.9 um. The units are entered with ng=1 and the
+extracted w, l, ad, pd, as and ps, and the inner drain goes to the signal
+side (pair drains, tail output, the tail diode's gate).
+
+signoff/illa_core_elt.toml holds DRC, LVS and core_cm_pm of the enclosed-gate
+core, and signoff/illa_elt.toml holds every row of the amplifier on it, with
+the bias and network extracted as in signoff/illa.toml. Their tables are in
+the results above, and the table "Wave and enclosed-gate cores" sets the two
+cores side by side. The unit figures in it come from ``make
+unit-comparison`` (doc/runs/unit_comparison.txt), each unit drawn and
+extracted alone, with the capacitances from an AC run of the extracted units
+at typical with gate and drain at 0.5 V.
+
+.. figure:: plots/pair_units_layout.png
+
+   Wave pair unit (left) and enclosed-gate pair unit (right) of the same W
+   and L, each in its tie ring. Drawn by layout/png.py (``make
+   unit-comparison``).
+
+The two cores differ as follows.
+
+* The enclosed-gate unit takes 41% less area in its tie ring (127.8 against
+  215.3 um^2 for the pair unit), because one ring holds the whole W where the
+  Wave unit needs two half-rings side by side. The blocks keep their size
+  (41,388 against 41,233 um^2 for the OTA), because the PMOS row and the
+  Miller capacitors set their width.
+* The inner drain is 30% larger in area than a Wave unit's drain (32.97
+  against 25.28 um^2 for the pair unit) but has less than half its
+  perimeter, and the outer source is the smaller one. The drain capacitance
+  is 12% higher (41.9 against 37.3 fF at 0.5 V), which loads the folding
+  nodes. The loop margin falls by 0.07 degrees and the common-mode margin by
+  0.5 degrees at fs_hot_low, the worst corner of both.
+* W and L are the same within 0.1%, so the gate capacitance (216.4 against
+  219.0 fF), the gain, bandwidth, noise and distortion agree within the run's
+  resolution.
+
+Offset is not compared. The kit's mismatch model depends only on W, L and m,
+so two cores of equal W and L get the same statistics by construction, and a
+comparison would measure nothing (E1 in doc/design_review.rst). The kit has
+no radiation model either, so no dose figure is given for either core. The
+Gat.f items of the enclosed gate rings stand open in signoff/pending as the
+Wave gates' do, and tests/test_layout_blocks.py holds every marker of both
+cores to a unit gate.
+
+.. figure:: plots/illa_core_elt_layout.png
+
+   Drawn enclosed-gate OTA (left) and CMFB (right).
+
 Limitations
 -----------
 

@@ -390,3 +390,37 @@ normal state), recovery from a 3.2 Vppd overload at 12 dB within 1 us, slew
 of 11.6 V/us or more, the output common mode over 30 mismatch samples
 (13.2 mV worst, 15.7 mV before), and the larger input capacitance (about
 0.6 pF on each OTA input, with bandwidth12 15.15 MHz at slow_hot extracted).
+
+Enclosed-gate core
+------------------
+
+The plan's comparison of the Wave core with an enclosed-gate core was read
+against the kit's model files. One finding bears on it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 28 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E1
+     - The comparison listed offset sigma. The kit's mismatch model depends
+       only on W, L and m, so two cores of equal W and L get the same
+       statistics by construction, and the figure would measure nothing.
+     - would report a comparison that measures nothing
+     - Offset is dropped from the comparison, and the datasheet gives the
+       reason.
+     - The table "Wave and enclosed-gate cores" of doc/datasheet.rst
+       (doc/results.py from the whole ``make signoff`` run, extracted, and
+       ``make unit-comparison``); tests/test_layout_elt.py holds each unit's
+       W and L within 0.5%, and LVS of signoff/illa_core_elt.toml within 1%.
+
+The same reading found the enclosed-gate drains 26 to 32% larger than the
+Wave units' and expected about 0.6 degrees less margin at the folding pole.
+The extracted enclosed-gate pair drain is 30% larger (32.97 against
+25.28 um^2, doc/runs/unit_comparison.txt), and loop_pm and cm_pm at
+fs_hot_low are 0.07 and 0.5 degrees below the Wave core's in the same run
+(signoff/illa_elt.toml against signoff/illa.toml, extracted).
