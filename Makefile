@@ -68,12 +68,17 @@ clean:
 	rm -rf build
 
 # Runs recorded outside CI
-.PHONY: crossings gain-mismatch outcm-mismatch open-loop-hd3 fault-model-record model-spectrum noise-density noise-contributions plots
+.PHONY: crossings crossings-elt gain-mismatch outcm-mismatch open-loop-hd3 fault-model-record model-spectrum noise-density noise-contributions plots
 JOBS ?= 4
 
 # Run each block's shortest benches at the crossings of the ranges
 crossings:
 	$(PYTHON) sizing/crossings.py --jobs $(JOBS)
+
+# The same with the enclosed-gate core
+crossings-elt:
+	$(PYTHON) sizing/crossings.py --jobs $(JOBS) --config signoff/illa_elt.toml --out build/crossings_elt \
+	  --record doc/runs/crossings_elt.txt
 
 # Run 30 mismatch samples of the step gains at the worst corner
 gain-mismatch:

@@ -215,7 +215,7 @@ def main(argv=None):
     header = [
         "Crossing runs of the ILLA amplifier",
         "",
-        f"Made by make crossings (python3 sizing/crossings.py --jobs {args.jobs}) on revision {revision()},",
+        f"Made by python3 sizing/crossings.py --config {args.config} --jobs {args.jobs} on revision {revision()},",
         f"one run for each line: signoff sim {CROSSINGS_CONFIG} BENCH --corner CROSSING [--at tramp=T].",
         f"{CROSSINGS_CONFIG} includes {args.config} and adds the crossings below as corners.",
         origin,

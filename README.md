@@ -126,7 +126,7 @@ The bias and the network alone (`signoff run signoff/illa_blocks.toml`) match th
 | Bias current (uA), window 12 to 32 | 20.37 | 12.43 | 20.52 | 31.08 | 19.41 | 27.41 |
 | 12 dB string ratio (dB), window 11.925 to 12.165 | 12.047 | 12.078 | 12.085 | 12.011 | 12.002 | 12.011 |
 
-The illa_core and illa_top runs end in SIGNOFF OPEN, because the kit's extra DRC rule Gat.f flags every bent gate on Activ, which every Wave unit is. Those items stand in signoff/pending with a 'tool:' reason, and tests/test_layout_blocks.py and tests/test_layout_top.py check that every Gat.f marker lies on a Wave gate. The pending list also names the two parts that the specification leaves for later work, the enclosed-gate core and the second channel.
+The illa_core, illa_core_elt and illa_top runs end in SIGNOFF OPEN, because the kit's extra DRC rule Gat.f flags every bent gate on Activ, which every Wave unit and every enclosed-gate ring is. Those items stand in signoff/pending with a 'tool:' reason, and tests/test_layout_blocks.py and tests/test_layout_top.py check that every Gat.f marker lies on a unit gate. The pending list also names the part that the specification leaves for later work and that is not built yet, the second channel.
 
 ## Model
 
@@ -149,10 +149,11 @@ Each fault is a patch under tests/faults/ that signoff applies to a copy of the 
 | wave_apothems_on_radii | every Wave unit drawn with its octagon apothems on the channel radii, about 6% wide | LVS in signoff/illa_core.toml |
 | make_before_break_dropped | the new tap replaces the old one at the same clock edge, with no overlap cycle | logic_bench in signoff/illa.toml |
 | network_trims_at_unit | every stripe of string N drawn from the unit stripe, so its four trims come out 21 um long | ratio12 in signoff/illa_blocks.toml |
+| elt_unit_untrimmed | every enclosed-gate unit drawn at the inner apothem that the mean edge length gives instead of its trimmed one, about 3% wide | LVS in signoff/illa_core_elt.toml |
 
 ## Recorded runs
 
-Runs outside CI are recorded in doc/runs/: the crossings of the specification's ranges (`make crossings`), the gain mismatch at the worst corner (`make gain-mismatch`), the output common mode over mismatch (`make outcm-mismatch`), the open-loop distortion of the OTA (`make open-loop-hd3`), the spectra and gain of the fitted model (`make model-spectrum`), the input noise density before and after the noise work (`make noise-density`), the noise contributions by device (`make noise-contributions`), the top-level wiring (`make top-wiring`) and the model's fitted string under the planted segment fault (`make fault-model-record`). `make plots` draws the datasheet plots in doc/plots/ from those records, and `make datasheet-tables` writes the datasheet's tables from the last `make signoff`.
+Runs outside CI are recorded in doc/runs/: the crossings of the specification's ranges (`make crossings`, and `make crossings-elt` with the enclosed-gate core), the gain mismatch at the worst corner (`make gain-mismatch`), the output common mode over mismatch (`make outcm-mismatch`), the open-loop distortion of the OTA (`make open-loop-hd3`), the spectra and gain of the fitted model (`make model-spectrum`), the input noise density before and after the noise work (`make noise-density`), the noise contributions by device (`make noise-contributions`), the top-level wiring (`make top-wiring`), the Wave and enclosed-gate units side by side (`make unit-comparison`) and the model's fitted string under the planted segment fault (`make fault-model-record`). `make plots` draws the datasheet plots in doc/plots/ from those records, and `make datasheet-tables` writes the datasheet's tables from the last `make signoff`.
 
 ## Set-up
 
@@ -160,8 +161,9 @@ You need the tools of this machine on PATH (ngspice 45 with d_cosim, Yosys with 
 
 ```
 make signoff    # synthesise the logic, compile the model, build the gm/ID tables, draw the
-                # four blocks and the top cell, then signoff run on signoff/illa_core.toml,
-                # signoff/illa_blocks.toml, signoff/illa_top.toml and signoff/illa.toml
+                # four blocks, the top cell and the enclosed-gate core, then signoff run on
+                # signoff/illa_core.toml, signoff/illa_core_elt.toml, signoff/illa_blocks.toml,
+                # signoff/illa_top.toml, signoff/illa.toml and signoff/illa_elt.toml
 make test       # the same build, the RTL self-check in Icarus, then pytest
 ```
 
@@ -174,12 +176,12 @@ To run one bench at one corner while you work, use `signoff sim signoff/illa.tom
 | Path | Contents |
 |---|---|
 | circuit/ | the analog blocks and levels, hand-written SPICE |
-| layout/ | the gdstk scripts of the drawn OTA, CMFB, bias, network and top cell, the Wave unit, placement and routing, the Gat.f check and the layout pictures |
+| layout/ | the gdstk scripts of the drawn OTA, CMFB, bias, network and top cell, the Wave unit, the enclosed-gate unit and its trim (elt.py), placement and routing, the Gat.f check and the layout pictures |
 | rtl/ | the gain control, its Yosys script and the netlister that turns the mapped cells into a SPICE subcircuit |
-| sizing/ | gm/ID tables from ngspice sweeps (gmid.py), Wave geometry (wave.py), tap centring (taps.py) and the recorded runs (crossings.py, gain_mismatch.py, noise_density.py, noise_contrib.py, wire_loads.py) |
+| sizing/ | gm/ID tables from ngspice sweeps (gmid.py), Wave geometry (wave.py), tap centring (taps.py) and the recorded runs (crossings.py, gain_mismatch.py, noise_density.py, noise_contrib.py, wire_loads.py, unit_compare.py) |
 | benches/ | one ngspice deck a specification row, shared includes, measure.py for the transient figures, the model bench (model_bench.py) and the logic bench (logic.py with its stimulus, checker, d_cosim wrapper and reset test) |
 | model/ | the Verilog-A model (illa_amp.va), its parameter fit (fit.py) and the long-spectrum generator (spectrum.py) |
 | flow/ | the OpenROAD flow script of the gain control, its configuration, constraints, timing script and report reader |
-| signoff/ | illa.toml, illa_core.toml, illa_blocks.toml and illa_top.toml, the locked copies illa.limits.toml and illa_core.limits.toml, and pending |
+| signoff/ | illa.toml, illa_core.toml, illa_blocks.toml and illa_top.toml, the enclosed-gate core's illa_elt.toml and illa_core_elt.toml, the rows and benches that both amplifier configurations include (illa_rows.toml), the locked copies illa.limits.toml and illa_core.limits.toml, and pending |
 | tests/ | pytest tests, the RTL self-check, test inputs in tests/cases/, and the planted faults in tests/faults/ |
-| doc/ | datasheet.rst with its generated datasheet_results.rst (doc/results.py), design_review.rst, design_notes.rst, runs/ (recorded runs), plots/gmid.png (sizing/gmid.py), plots/illa_core_layout.png (layout/png.py), and plots/gain_vs_frequency.png, thd_vs_amplitude.png and noise_density.png (doc/plots.py) |
+| doc/ | datasheet.rst with its generated datasheet_results.rst (doc/results.py), design_review.rst, design_notes.rst, runs/ (recorded runs), plots/gmid.png (sizing/gmid.py), plots/illa_core_layout.png, illa_core_elt_layout.png and pair_units_layout.png (layout/png.py), and plots/gain_vs_frequency.png, thd_vs_amplitude.png and noise_density.png (doc/plots.py) |

@@ -5,6 +5,7 @@ The files here are the records of runs that are too long or too broad for CI. Ea
 | File | Target | Generator | Run time on 8 cores |
 |---|---|---|---|
 | crossings.txt | `make crossings` | sizing/crossings.py | 3.5 min (112 runs, 5 at a time) |
+| crossings_elt.txt | `make crossings-elt` | sizing/crossings.py with `--config signoff/illa_elt.toml` | CROSSINGS_ELT_TIME |
 | gain_mismatch.txt | `make gain-mismatch` | sizing/gain_mismatch.py | 35 s |
 | output_cm_mismatch.txt | `make outcm-mismatch` | the Makefile target | 22 s |
 | open_loop_hd3.txt | `make open-loop-hd3` | the Makefile target and benches/openloop_hd3.sp | 2.5 min |
@@ -13,6 +14,7 @@ The files here are the records of runs that are too long or too broad for CI. Ea
 | noise_density_before.txt | the same target on revision e78fc48, before the noise work | sizing/noise_density.py | kept as it was written |
 | noise_contributions.txt | `make noise-contributions` | sizing/noise_contrib.py and benches/noise_contrib.sp | 10 s |
 | top_wiring.txt | `make top-wiring` | sizing/wire_loads.py | 15 s |
+| unit_comparison.txt, unit_comparison.csv | `make unit-comparison` | sizing/unit_compare.py and benches/unitcap.sp | 30 s |
 | fault_model_parameter.txt | `make fault-model-record` | the Makefile target | 15 s |
 
 ## Crossings
@@ -20,6 +22,8 @@ The files here are the records of runs that are too long or too broad for CI. Ea
 `make crossings` writes build/crossings.toml, which includes signoff/illa.toml and adds each crossing as a `[[corner]]`, checks it with `signoff validate`, and runs the shortest bench of each block at every crossing, each run in its own folder under build/crossings/. The benches are startup (bias, at tramp 1e-6 and 1e-3 s), loop, gain, openloop and noise (OTA with the network), and cmloop and outcm (CMFB). Typical passives are written by leaving res, cap and hbt out of the corner.
 
 A figure that misses its row is written as MISSED and does not stop the target. A run that crashes, prints no figure or prints a line that can't be read is written as RUN FAILED, and the target then exits non-zero. Set `JOBS` to change how many runs go at once.
+
+`make crossings-elt` runs the same benches at the same crossings on signoff/illa_elt.toml, the amplifier with the enclosed-gate OTA and CMFB, into build/crossings_elt/ and doc/runs/crossings_elt.txt. Both targets write build/crossings.toml, so run them one after the other.
 
 Note that signoff accepts a configuration in which an added corner has the name of an included one, and then runs the included corner without a word. The generator therefore refuses any crossing whose name is already a corner, which is why the fs crossing at 1.08 V and 85 C with typical passives is fs_hot_low_typ and not fs_hot_low.
 
@@ -86,6 +90,10 @@ Note that these figures describe the model, whose distortion comes only from its
 ## Top-level wiring
 
 `make top-wiring` extracts the top cell illa_amp and each block alone with `signoff extract`, and sizing/wire_loads.py takes, for each net between blocks, the capacitance that the whole cell's extraction puts on it less what the blocks' own extractions put on their ports. circuit/illa_amp.spice carries those figures, rounded up to 0.5 fF, as cparasitic loads, and benches/illa_open.spi carries the same loads for the loop benches. tests/test_layout_top.py checks that the loads cover the record and that the record keeps within the budgets of 50 fF on each OTA input and 200 fF on each output.
+
+## Wave and enclosed-gate units
+
+`make unit-comparison` draws the Wave and enclosed-gate pair and tail units alone, extracts them with `signoff extract`, and runs benches/unitcap.sp on the extracted units at typical, each with its gate and drain at 0.5 V and its source and bulk at 0 V. The bench reads the gate capacitance from the gate current at 1 MHz with the drain held, and the drain capacitance the same way with the gate held. sizing/unit_compare.py writes the extracted W, L and junctions, the tie ring's outer box and both capacitances into unit_comparison.txt and unit_comparison.csv, and doc/results.py reads the CSV for the datasheet's comparison of the two cores. The target also draws doc/plots/pair_units_layout.png.
 
 ## Plots
 
