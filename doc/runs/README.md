@@ -5,7 +5,7 @@ The files here are the records of runs that are too long or too broad for CI. Ea
 | File | Target | Generator | Run time on 8 cores |
 |---|---|---|---|
 | crossings.txt | `make crossings` | sizing/crossings.py | 3.5 min (112 runs, 5 at a time) |
-| crossings_elt.txt | `make crossings-elt` | sizing/crossings.py with `--config signoff/illa_elt.toml` | CROSSINGS_ELT_TIME |
+| crossings_elt.txt | `make crossings-elt` | sizing/crossings.py with `--config signoff/illa_elt.toml` | 5.7 min (112 runs, 4 at a time, beside other work) |
 | gain_mismatch.txt | `make gain-mismatch` | sizing/gain_mismatch.py | 35 s |
 | output_cm_mismatch.txt | `make outcm-mismatch` | the Makefile target | 22 s |
 | open_loop_hd3.txt | `make open-loop-hd3` | the Makefile target and benches/openloop_hd3.sp | 2.5 min |
