@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """ILLA model bench"""
 
+import cmath
 import math
 import os
 import sys
@@ -11,13 +12,32 @@ sys.path.insert(0, str(ROOT))
 
 from model import fit  # noqa: E402
 
+sys.path.append(str(ROOT / "benches"))
+
+import measure  # noqa: E402
+
 OSDI_DIR = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/osdi"
 MODEL_OSDI = ROOT / "build/model/illa_amp.osdi"
 
-# Injection span of the DC sweep at the 0 dB step, and the output span of the cubic fit
+# Injection span of the DC sweep at the 0 dB step, and the output it must pass both ways
 SWEEP_V = 0.6
-CUBIC_SPAN_V = 0.5
+LIMIT_SPAN_V = 0.5
 NOISE_UNIT = 1e-9
+
+# Open-loop tones for the distortion fit, 0.8 Vppd out, one period of start-up then three measured
+TONE_FREQUENCIES = (3e5, 1e6, 2e6)
+TONE_PEAK_V = 0.4
+TONE_SETTLE_PERIODS = 1
+TONE_PERIODS = 3
+TONE_STEPS_PER_PERIOD = 200
+TONE_RAMP_PERIODS = 0.02
+
+# The thd row's deck and the arguments of its measure.py post
+THD_DECK = ROOT / "benches/thd.sp"
+THD_AMPLIFIER = ".include circuit/illa_amp.spice"
+THD_RECORD = "thd.txt"
+THD_FREQUENCY = 1e6
+THD_PERIODS = 5
 
 NETWORK_DECK = """\
 ILLA model fit, string segments and switch
@@ -71,8 +91,63 @@ wrdata openloop.txt magnitude phase
 alter vip ac = 0
 alter vin ac = 0
 dc vip -{sweep} {sweep} 0.005
-let gates = v(gp)-v(gn)
-wrdata transfer.txt gates v(outp) v(outn)
+wrdata transfer.txt v(outp) v(outn)
+.endc
+.end
+"""
+
+TONE_DECK = """\
+ILLA model fit, OTA open-loop tone at {frequency:g} Hz under the 12 dB loading
+.include {header}
+.include {netlist}
+.param acmag=0 amp=0 freq=1e6
+vdd vdd 0 {{vdd}}
+.include benches/illa_env.spi
+vs12 s12 0 {{vdd}}
+rs12 s12 sel12 1k
+rs0 sel0 0 1k
+rs6 sel6 0 1k
+xbias vdd 0 ibias_ota vbp illa_bias
+xota vdd 0 gp gn outp outn ibias_ota vbp vcmfb vbc vbn illa_ota
+xcmfb vdd 0 outp outn vcm ibias_ota vbp vbc vbn vcmfb illa_cmfb
+xnet vdd 0 inp inn outp outn tp tn sel0 sel6 sel12 illa_network
+
+* top-level wiring of circuit/illa_amp.spice, the OTA inputs' share on the taps
+xcw1 tp 0 cparasitic c=5f
+xcw2 tn 0 cparasitic c=5f
+xcw3 outp 0 cparasitic c=29f
+xcw4 outn 0 cparasitic c=28.5f
+xcw5 ibias_ota 0 cparasitic c=16.5f
+xcw6 vbp 0 cparasitic c=15.5f
+xcw7 vbn 0 cparasitic c=10.5f
+xcw8 vbc 0 cparasitic c=9f
+xcw9 vcmfb 0 cparasitic c=9.5f
+
+* Each gate follows its tap's operating point through a filter far slower than the run, so
+* the loop is closed for the operating point and open for the tone.
+rhp tp tpf 1e9
+chp tpf 0 1
+rhn tn tnf 1e9
+chn tnf 0 1
+
+* The tone rises from zero, which the operating point sees, and starts at the phase where
+* the dominant pole needs little start-up, so the output drifts by millivolts only.
+vinject inject 0 dc 0 ac 0.5
+bdrive drive 0 v = v(inject) + {amplitude:.10g}*cos({omega:.10g}*time + {phase:.10g})*(1 - exp(-time/{ramp:.10g}))
+bgp gp 0 v = v(tpf) + v(drive)
+bgn gn 0 v = v(tnf) - v(drive)
+.nodeset v(outp)=0.7 v(outn)=0.7
+.option method=gear
+
+.control
+ac lin 1 {third:.10g} {third:.10g}
+let gain = (v(outp)-v(outn))/(v(gp)-v(gn))
+let gain_real = real(gain)
+let gain_imag = imag(gain)
+wrdata {gain_record} gain_real gain_imag
+tran {step:.10g} {stop:.10g} 0 {step:.10g}
+let vout = v(outp)-v(outn)
+wrdata {tone_record} vout
 .endc
 .end
 """
@@ -192,9 +267,59 @@ def fit_blocks(folder, header, netlist):
     frequency, (magnitude, phase) = fit.read_columns(folder / "openloop.txt", 2, min_rows=3)
     poles = fit.two_pole(frequency, magnitude, phase)
     parameters.update(a0=poles["a0"], gbw=poles["gbw"], fp2=poles["fp2"])
-    _, (gates, sweep_p, sweep_n) = fit.read_columns(folder / "transfer.txt", 3, min_rows=8)
-    parameters.update(fit.swing_and_cubic(gates, sweep_p, sweep_n, CUBIC_SPAN_V))
-    return parameters
+    _, (sweep_p, sweep_n) = fit.read_columns(folder / "transfer.txt", 2, min_rows=8)
+    parameters.update(fit.swing_limits(sweep_p, sweep_n, LIMIT_SPAN_V))
+
+    # OTA distortion from open-loop tones
+    points = []
+    levels = {}
+    for tone in TONE_FREQUENCIES:
+        gain = fit.gain_at(frequency, magnitude, phase, tone)
+        point, levels[tone] = open_loop_tone(folder, header, netlist, tone, gain)
+        points.append(point)
+    parameters.update(fit.fit_distortion(points, parameters))
+    return parameters, levels
+
+
+def open_loop_tone(folder, header, netlist, frequency, gain):
+    """One fit point of fit.fit_distortion from an open-loop tone, and the tone's HD3 in dBc."""
+    tag = f"{round(frequency / 1e3)}khz"
+    period = 1 / frequency
+    ramp = TONE_RAMP_PERIODS * period
+    text = TONE_DECK.format(
+        frequency=frequency, header=header, netlist=netlist, amplitude=TONE_PEAK_V / 2 / abs(gain),
+        omega=2 * math.pi * frequency, phase=-math.pi / 2 - cmath.phase(gain) - 2 * math.pi * frequency * ramp,
+        ramp=ramp, third=3 * frequency, step=period / TONE_STEPS_PER_PERIOD,
+        stop=(TONE_SETTLE_PERIODS + TONE_PERIODS) * period, gain_record=f"gain3_{tag}.txt",
+        tone_record=f"tone_{tag}.txt",
+    )
+    simulate(folder, f"tone_{tag}", text, [f"gain3_{tag}.txt", f"tone_{tag}.txt"])
+    real, imaginary = fit.read_point(folder / f"gain3_{tag}.txt", 2)
+    time, (output,) = fit.read_columns(folder / f"tone_{tag}.txt", 1, min_rows=2)
+    phasors = fit.harmonic_phasors(time, output, frequency, TONE_PERIODS)
+    level = 20 * math.log10(abs(phasors[3] / phasors[1]))
+    progress(f"{tag}: output {abs(phasors[1]):.4f} V peak, open-loop HD3 {level:.2f} dBc")
+    return (frequency, fit.cubic_ratio(phasors), complex(real, imaginary), abs(phasors[1])), level
+
+
+def thd_deck(text, header, cells, record):
+    """The thd row's deck with the bench's header, the given cells and its own record name."""
+    lines = text.splitlines()
+    if lines.count(THD_AMPLIFIER) != 1 or text.count(THD_RECORD) != 1:
+        raise fit.FitError(f"{THD_DECK}: expected one '{THD_AMPLIFIER}' line and one {THD_RECORD}")
+    lines = [lines[0], f".include {header}"] + [cells if line == THD_AMPLIFIER else line for line in lines[1:]]
+    return "\n".join(lines).replace(THD_RECORD, record) + "\n"
+
+
+def run_thd(folder, header, cells, name):
+    """THD in dB of the 12 dB step at 0.8 Vppd and 1 MHz, measured as the thd row measures it."""
+    record = f"thd_{name}.txt"
+    simulate(folder, f"thd_{name}", thd_deck(THD_DECK.read_text(), header, cells, record), [record])
+    try:
+        time, (output,) = measure.read_record(str(folder / record), vectors=1)
+        return measure.measure_thd(time, output, THD_FREQUENCY, THD_PERIODS)
+    except measure.MeasureError as error:
+        raise fit.FitError(f"{record}: {error}") from None
 
 
 def model_steps(folder, header, parameters, name):
@@ -212,7 +337,7 @@ def main():
     write_spiceinit(folder)
 
     # Fit the blocks
-    parameters = fit_blocks(folder, header, netlist)
+    parameters, levels = fit_blocks(folder, header, netlist)
     progress("fitted " + ", ".join(f"{key}={value:.5g}" for key, value in parameters.items()))
 
     # Step gains and noise of the transistors
@@ -233,6 +358,10 @@ def main():
     error, step = fit.worst_error(model_gains, transistor_gains)
     progress(f"worst step {step}")
 
+    # Distortion of the transistors and of the model in the thd row's testbench
+    transistor_thd = run_thd(folder, header, f".include {netlist}\n{THD_AMPLIFIER}", "transistors")
+    model_thd = run_thd(folder, header, MODEL_CELL.format(card=fit.model_card(parameters)), "model")
+
     for step in fit.STEPS:
         print(f"transistor_{step}_db = {transistor_gains[step]:.6f}")
         print(f"model_{step}_db = {model_gains[step]:.6f}")
@@ -247,9 +376,16 @@ def main():
     print(f"model_dvcm_mv = {parameters['dvcm'] * 1e3:.4f}")
     print(f"model_vhigh_v = {parameters['vhigh']:.4f}")
     print(f"model_vlow_v = {parameters['vlow']:.4f}")
+    for tone, level in levels.items():
+        print(f"ota_hd3_{round(tone / 1e3)}khz_db = {level:.3f}")
+    for name in fit.CUBICS:
+        print(f"model_{name}_per_v2 = {parameters[name]:.5g}")
     for step, ratio in fit.step_ratios([parameters[f"rp{index}"] for index in range(1, 5)]).items():
         print(f"model_ratio_p_{step} = {ratio:.6f}")
     print(f"model_error_db = {error:.6f}")
+    print(f"transistor_thd12_db = {transistor_thd:.3f}")
+    print(f"model_thd12_db = {model_thd:.3f}")
+    print(f"model_thd_error_db = {abs(model_thd - transistor_thd):.3f}")
 
 
 if __name__ == "__main__":

@@ -38,8 +38,10 @@ module illa_amp_va(vdd, vss, inp, inn, outp, outn, vcm, sel0, sel6, sel12);
     parameter real fp2 = 250e6 from (0:inf);
     parameter real cin = 0.4e-12 from [0:inf);
 
-    // OTA static error: input needed for an output vod is vod/a0 + c3*vod^3
-    parameter real c3 = 0.0;
+    // OTA cubics (1/V^2)
+    parameter real c3 = 0.0;        // static, input needed for vod is vod/a0 + c3*vod^3
+    parameter real c3pair = 0.0;    // input pair, in vd
+    parameter real c3out = 0.0;     // output stage, after the first stage's pole
 
     // outputs: common mode against vcm, swing limits, limiter sharpness
     parameter real dvcm = 0.0;
@@ -56,7 +58,7 @@ module illa_amp_va(vdd, vss, inp, inn, outp, outn, vcm, sel0, sel6, sel12);
     localparam real rint = 1e3;
 
     real gp0, gp6, gp12, gn0, gn6, gn12;
-    real vd, vod, vy, vmid, vmax, dv;
+    real vd, vod, vdrive, vy, vmid, vmax, dv;
     real fp1;
 
     analog begin
@@ -103,15 +105,17 @@ module illa_amp_va(vdd, vss, inp, inn, outp, outn, vcm, sel0, sel6, sel12);
         I(noise, vss) <+ V(noise, vss);
         I(noise, vss) <+ white_noise(en * en, "ota");
 
-        // first stage: transconductor a0/rint into rint and the dominant pole
+        // first stage: pair cubic and static error, transconductor a0/rint into rint, dominant pole
         fp1 = gbw / a0;
         vod = V(outp, outn);
-        vd = V(in_p, in_n) + V(noise, vss) - c3 * vod * vod * vod;
-        I(x, vss) <+ -a0 / rint * vd + V(x, vss) / rint;
+        vd = V(in_p, in_n) + V(noise, vss);
+        vdrive = vd - c3pair * vd * vd * vd - c3 * vod * vod * vod;
+        I(x, vss) <+ -a0 / rint * vdrive + V(x, vss) / rint;
         I(x, vss) <+ ddt(V(x, vss)) / (2 * `M_PI * fp1 * rint);
 
-        // second pole
-        I(y, vss) <+ V(y, x) / rint + ddt(V(y, vss)) / (2 * `M_PI * fp2 * rint);
+        // second stage and second pole. The stage needs vod + c3out*vod^3 on the scale of x, so
+        // referred to the OTA input its error rises as the first stage's gain falls.
+        I(y, vss) <+ (V(y, x) + c3out * vod * vod * vod) / rint + ddt(V(y, vss)) / (2 * `M_PI * fp2 * rint);
 
         // swing limits, symmetric about the output common mode
         vmax = 2 * min(vhigh - V(vcm, vss) - dvcm, V(vcm, vss) + dvcm - vlow);

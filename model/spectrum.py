@@ -238,8 +238,8 @@ def parse_card(text):
         parameters = fit.parse_card(text)
     except fit.FitError as error:
         raise SpectrumError(str(error)) from None
-    missing = [name for name in ("a0", "gbw", "fp2", "rp1", "rp2", "rp3", "rp4", "c3", "vhigh", "vlow")
-               if name not in parameters]
+    needed = ("a0", "gbw", "fp2", "rp1", "rp2", "rp3", "rp4", *fit.CUBICS, "vhigh", "vlow", "dvcm")
+    missing = [name for name in needed if name not in parameters]
     if missing:
         raise SpectrumError(f"card lacks {', '.join(missing)}")
     return parameters
@@ -253,21 +253,24 @@ def feedback_factor(parameters):
 
 def loop_gain(parameters, frequency=LOOP_FREQUENCY):
     """Complex loop gain of the 12 dB step, from the two-pole OTA and string P."""
-    a0, gbw, fp2 = parameters["a0"], parameters["gbw"], parameters["fp2"]
-    ota = a0 / ((1 + 1j * frequency * a0 / gbw) * (1 + 1j * frequency / fp2))
-    return ota * feedback_factor(parameters)
+    return fit.ota_gain(parameters, frequency) * feedback_factor(parameters)
 
 
-def predicted_hd3(parameters, vppd=TEST_VPPD, frequency=LOOP_FREQUENCY):
-    """Third harmonic in dBc of the 12 dB step from the cubic alone.
+def predicted_hd3(parameters, vppd=TEST_VPPD, frequency=TEST_FREQUENCY):
+    """Third harmonic in dBc of the 12 dB step at a tone, from the card.
 
-    The cubic adds c3 v^3/4 at the OTA input, which reaches the output through the
-    noise gain T/(1+T)/beta at the harmonic's frequency.
+    The OTA's third-order error referred to its input (fit.input_error, the three cubics
+    and the limiter) reaches the output through the noise gain T/(1+T)/beta at the
+    harmonic's frequency.
     """
     peak = vppd / 2
-    loop = loop_gain(parameters, frequency)
+    try:
+        error = abs(fit.input_error(parameters, frequency, peak)) * peak**3 / 4
+    except fit.FitError as failure:
+        raise SpectrumError(str(failure)) from None
+    loop = loop_gain(parameters, 3 * frequency)
     noise_gain = abs(loop / (1 + loop)) / feedback_factor(parameters)
-    level = abs(parameters["c3"]) * peak**3 / 4 * noise_gain / peak
+    level = error * noise_gain / peak
     if level <= 0:
         return -math.inf
     return 20 * math.log10(level)
@@ -342,7 +345,7 @@ def tone_deck(corner, tone):
     first = math.ceil(settle / sample)
     parameters = corner.parameters
     if tone.floor:
-        parameters = dict(parameters, c3=0.0, vhigh=100.0, vlow=-100.0)
+        parameters = dict(parameters, **{name: 0.0 for name in fit.CUBICS}, vhigh=100.0, vlow=-100.0)
     g0, g6, g12 = SELECTS[tone.step]
     return TONE_DECK.format(
         step=tone.step, frequency=tone.frequency, vppd=tone.vppd, cell=corner.cell(parameters),
@@ -478,34 +481,38 @@ def write_record(context):
         "",
         f"In the fit, {origin} Every figure below comes from the Verilog-A model",
         "(model/illa_amp.va) with the card fitted at the named corner, not from the transistors.",
-        "The model's distortion comes only from its fitted cubic (c3) and its swing limits (vhigh, vlow).",
+        "The model's distortion comes from its three fitted cubics (c3, c3pair, c3out) and its swing",
+        "limits (vhigh, vlow).",
         "",
         "Fitted OTA at each corner, with the loop gain of the 12 dB step at 3 MHz (the third harmonic",
         "of the 1 MHz tone), its third harmonic at 0.8 Vppd predicted from the card, and its -3 dB",
-        "bandwidth as the model bench printed it:",
+        "bandwidth as the model bench printed it. c3 is the static error, c3pair the input pair's cubic",
+        "in vd and c3out the output stage's cubic, each in 1/V^2:",
         "",
-        f"  {'corner':<11} {'a0 dB':>7} {'gbw MHz':>8} {'fp2 MHz':>8} {'c3 1/V2':>9} {'loop dB':>8}"
-        f" {'HD3 dBc':>8} {'bw12 MHz':>9}",
+        f"  {'corner':<11} {'a0 dB':>7} {'gbw MHz':>8} {'fp2 MHz':>8} {'c3':>9} {'c3pair':>7} {'c3out':>8}"
+        f" {'loop dB':>8} {'HD3 dBc':>8} {'bw12 MHz':>9}",
     ]
     for name, corner in fitted.items():
         parameters = corner.parameters
         bandwidth12 = "-" if corner.bandwidth12 is None else f"{corner.bandwidth12:.2f}"
         lines.append(f"  {name:<11} {20 * math.log10(parameters['a0']):>7.2f} {parameters['gbw'] / 1e6:>8.2f}"
-                     f" {parameters['fp2'] / 1e6:>8.2f} {parameters['c3']:>9.3g}"
-                     f" {20 * math.log10(abs(loop_gain(parameters))):>8.2f} {predicted_hd3(parameters):>8.2f}"
-                     f" {bandwidth12:>9}")
+                     f" {parameters['fp2'] / 1e6:>8.2f} {parameters['c3']:>9.3g} {parameters['c3pair']:>7.3g}"
+                     f" {parameters['c3out']:>8.3g} {20 * math.log10(abs(loop_gain(parameters))):>8.2f}"
+                     f" {predicted_hd3(parameters):>8.2f} {bandwidth12:>9}")
     for name, error in fit_failures.items():
         lines.append(f"  {name:<11} FIT FAILED: {error}")
     least = min(fitted, key=lambda name: abs(loop_gain(fitted[name].parameters))) if fitted else "none"
     lines += [
         "",
-        "The worst corner is the one with the largest predicted third harmonic. The cubic adds",
-        "c3 v^3/4 at the OTA input (v the output peak), which reaches the output through the noise gain",
-        "T/(1+T)/beta at 3 MHz, where T is a0 / ((1 + j f a0/gbw) (1 + j f/fp2)) times beta and beta is",
-        "(200 + rp1) / (200 + rp1 + rp2 + rp3 + rp4). The switch, the gate capacitance and the swing",
-        f"limits are left out. The worst corner is {worst}. The least loop gain, and so the narrowest",
-        f"bandwidth, is at {least}. It need not be the worst corner for distortion, because the cubic",
-        "is referred to the OTA input and the loop does not reduce it.",
+        "The worst corner is the one with the largest predicted third harmonic. At the OTA input the",
+        "third-order error is (c3 + c3pair/A(f)^3 + c3out (1 + j 3f a0/gbw)/a0) v^3/4, with v the",
+        "output peak and A the two-pole gain a0 / ((1 + j f a0/gbw) (1 + j f/fp2)), so the output",
+        "stage's share rises with frequency as the first stage's gain falls. The swing limiter adds its",
+        "own part, referred through A(3f). The error reaches the output through the noise gain",
+        "T/(1+T)/beta at 3 MHz, where T is A(3f) beta and beta is (200 + rp1) / (200 + rp1 + rp2 + rp3 + rp4).",
+        f"The switch and the gate capacitance are left out. The worst corner is {worst}. The least loop",
+        f"gain, and so the narrowest bandwidth, is at {least}. The two need not be the same corner,",
+        "because the error referred to the input differs from corner to corner more than the loop gain.",
         "",
         "Cards used:",
         "",
@@ -549,7 +556,7 @@ def write_record(context):
             lines.append(tone_row(tone))
     lines += [
         "",
-        "Numerical floor, the same runs with c3 = 0 and the swing limits at +-100 V:",
+        "Numerical floor, the same runs with the three cubics at 0 and the swing limits at +-100 V:",
         "",
         TONE_HEADER,
     ]

@@ -92,19 +92,67 @@ def test_bandwidth_of_one_pole():
 
 
 CARD = (".model illa_model illa_amp_va rp1=4595 rp2=3199 rp3=3996 rp4=12008 a0=2038 gbw=1.007e8 "
-        "fp2=8.81e7 c3={c3} vhigh=1.19 vlow=0.03\n")
+        "fp2=8.81e7 c3={c3} c3pair={c3pair} c3out={c3out} vhigh=1.19 vlow=0.03 dvcm=0.001\n")
 
 
-def test_worst_corner_has_largest_predicted_hd3():
-    cards = {name: spectrum.parse_card(CARD.format(c3=c3))
-             for name, c3 in (("typical", 9.7e-5), ("fs_hot_low", 1.4e-3), ("slow_hot", 7.1e-4))}
-    predicted = {name: spectrum.predicted_hd3(card) for name, card in cards.items()}
+def card(c3=0.0, c3pair=0.0, c3out=0.0):
+    return spectrum.parse_card(CARD.format(c3=c3, c3pair=c3pair, c3out=c3out))
+
+
+def expected_hd3(c3, c3pair, c3out, peak=0.4, tone=1e6):
+    """The input-referred error of the three cubics and the limiter through the 12 dB noise gain."""
+    a0, gbw, fp2 = 2038, 1.007e8, 8.81e7
+    beta = (200 + 4595) / (200 + 4595 + 3199 + 3996 + 12008)
+    vmax = 2 * min(1.19 - 0.7 - 0.001, 0.7 + 0.001 - 0.03)
+
+    def ota(frequency):
+        return a0 / ((1 + 1j * frequency * a0 / gbw) * (1 + 1j * frequency / fp2))
+
+    # leading term of the eighth-order limiter, 84/512 of v^6/vmax^8
+    limiter = -0.1640625 * peak**6 / vmax**8 / ota(3 * tone)
+    error = c3 + c3pair / ota(tone) ** 3 + c3out * (1 + 3j * tone * a0 / gbw) / a0 - limiter
+    loop = beta * ota(3 * tone)
+    return 20 * math.log10(abs(error) * peak**2 / 4 * abs(loop / (1 + loop)) / beta)
+
+
+@pytest.mark.parametrize("cubics", [(1e-4, 0, 0), (0, 0, 0.008), (0, 25.0, 0.008), (4e-5, 25.0, -0.008)])
+def test_predicted_hd3_known_answer(cubics):
+    predicted = spectrum.predicted_hd3(card(*cubics))
+    print(cubics, predicted)
+    assert predicted == pytest.approx(expected_hd3(*cubics), abs=0.02)
+
+
+def test_pair_and_output_stage_cancel():
+    # Both compressive, so at 1 MHz their errors meet in antiphase
+    alone = spectrum.predicted_hd3(card(c3out=0.008))
+    assert spectrum.predicted_hd3(card(c3pair=50.0, c3out=0.008)) < alone - 1
+    assert spectrum.predicted_hd3(card(c3pair=-50.0, c3out=0.008)) > alone + 1
+
+
+def test_output_stage_error_rises_with_frequency():
+    parameters = card(c3out=0.008)
+    assert spectrum.predicted_hd3(parameters, frequency=2e6) > spectrum.predicted_hd3(parameters) + 3
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_worst_corner_has_largest_predicted_hd3(order):
+    values = [(4e-5, 23.0, 0.0075), (3.8e-4, 34.0, 0.051)]
+    if order:
+        values.reverse()
+    cards = {"typical": card(*values[0]), "fs_hot_low": card(*values[1]), "slow_hot": card(2.6e-4, 17.0, 0.03)}
+    predicted = {name: spectrum.predicted_hd3(parameters) for name, parameters in cards.items()}
     print(predicted)
-    assert predicted["typical"] == pytest.approx(-94.3, abs=0.2)
-    assert spectrum.worst_corner(cards) == "fs_hot_low"
+    assert spectrum.worst_corner(cards) == ("typical" if order else "fs_hot_low")
 
 
-@pytest.mark.parametrize("text", ["", CARD.format(c3="x"), CARD.replace("a0=2038 ", "").format(c3=0),
+def test_worst_corner_needs_a_card():
+    with pytest.raises(spectrum.SpectrumError):
+        spectrum.worst_corner({})
+
+
+@pytest.mark.parametrize("text", ["", CARD.format(c3="x", c3pair=0, c3out=0),
+                                  CARD.replace("a0=2038 ", "").format(c3=0, c3pair=0, c3out=0),
+                                  CARD.replace("c3out={c3out} ", "").format(c3=0, c3pair=0),
                                   ".model other illa_amp_va a0=1\n"])
 def test_garbled_card_fails(text):
     with pytest.raises(spectrum.SpectrumError):
