@@ -143,18 +143,16 @@ outcm-mismatch: layout
 	    echo "$$out" | grep -q 'output_cm_mv=' || { echo "outcm-mismatch: no figure at $$corner" >&2; exit 1; }; \
 	  done; } > doc/runs/output_cm_mismatch.txt
 
-# Record the OTA's open-loop distortion under the 12 dB loading
-open-loop-hd3: layout
-	mkdir -p build
-	printf 'include = "signoff/illa.toml"\n\n[[bench]]\nname = "hd3"\ndeck = "benches/openloop_hd3.sp"\npost = "python3 benches/measure.py thd hd3.txt --f0 1e6 --periods 5"\n' > build/hd3.toml
-	signoff validate build/hd3.toml
-	{ echo "Open-loop distortion of the OTA at 0.8 Vppd output and 1 MHz under the 12 dB loading,"; \
-	  echo "written by make open-loop-hd3 from benches/openloop_hd3.sp. signoff names the cells it took"; \
-	  echo "from schematics, and every other cell of signoff/illa.toml comes from its extracted layout."; \
+# Record the OTA's open-loop distortion under the 12 dB loading, from the model bench's open-loop tones
+open-loop-hd3: layout model
+	{ echo "Open-loop third harmonic of the OTA at 0.8 Vppd output under the 12 dB loading, at 0.3, 1 and 2 MHz,"; \
+	  echo "written by make open-loop-hd3 from the open-loop tones of the model bench (benches/model_bench.py),"; \
+	  echo "with the closed-loop THD of the transistors at 1 MHz beside them. Every cell is extracted."; \
 	  for corner in typical slow_cold slow_hot fast_hot fast_cold fs_hot_low; do \
-	    out=$$(signoff sim build/hd3.toml hd3 --corner $$corner); \
-	    echo "$$out" | grep -e '^hd3 ' -e '^Not a sign-off'; \
-	    echo "$$out" | grep -q 'hd3_db=' || { echo "open-loop-hd3: no figure at $$corner" >&2; exit 1; }; \
+	    out=$$(signoff sim signoff/illa.toml model --corner $$corner); \
+	    figures=$$(echo "$$out" | grep '^model ' | tr ',' '\n' | grep -o -e 'ota_hd3_[0-9]*khz_db=[^ ]*' -e 'transistor_thd12_db=[^ ]*' | tr '\n' ' '); \
+	    echo "$$figures" | grep -q 'ota_hd3_1000khz_db=' || { echo "open-loop-hd3: no figure at $$corner" >&2; exit 1; }; \
+	    echo "$$corner: $$figures"; \
 	  done; } > doc/runs/open_loop_hd3.txt
 
 # Record the model's fitted string with and without the planted segment fault

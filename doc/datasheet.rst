@@ -230,8 +230,10 @@ holds:
   R_before,
 - the tap switches, whose conductance follows their select voltage,
 - the OTA as a transconductor into a dominant pole with DC gain a0 and unity
-  frequency gbw, then a second pole fp2, with a cubic static error (the input
-  that an output vod needs is vod/a0 + c3 vod^3),
+  frequency gbw, then a second pole fp2, with three cubics: a static input
+  error c3, the input pair's cubic c3pair in the differential input, and the
+  output stage's cubic c3out, which sits after the dominant pole, so its
+  share of the input error rises as the first stage's gain falls,
 - the output common mode as vcm + dvcm, and symmetric swing limits between
   vlow and vhigh with a sharp limiter,
 - the OTA's input noise density en and the supply current idd.
@@ -241,24 +243,30 @@ model/fit.py) fits every parameter at each corner from simulations of the
 blocks at that corner: the string segments and switch resistance from an
 operating point of illa_network, a0, gbw and fp2 from the OTA's open-loop
 response under the string and 2 pF (the crossover and its phase are kept),
-c3, vlow and vhigh from a DC sweep through both swing limits, dvcm and idd
-from the operating point, and en so that the model's input noise at the
-12 dB step and 1 MHz equals the transistors'. It then simulates the
-transistors and the model in the same testbench and prints model_error_db,
-the largest difference of the three step gains at 100 kHz. The fitted
-parameters are listed above.
+vlow and vhigh from a DC sweep through both swing limits, dvcm and idd from
+the operating point, and en so that the model's input noise at the 12 dB
+step and 1 MHz equals the transistors'. c3, c3pair and c3out are fitted from
+open-loop tones of 0.8 Vppd at 0.3, 1 and 2 MHz under the 12 dB loading,
+with the loop closed for the operating point only. Each tone's third
+harmonic, referred to the OTA input through the OTA's gain at the harmonic,
+is matched by least squares with the model's swing limiter counted in. The
+bench then simulates the transistors and the model in the same testbenches
+and prints model_error_db, the largest difference of the three step gains
+at 100 kHz, and model_thd_error_db, the difference between the model's THD
+and the transistors' in the thd row's testbench. The fitted parameters are
+listed above.
 
-The model follows the transistors closely in gain, and less closely
-elsewhere. Its 12 dB bandwidth lies 6 to 12% above the transistors' at every
-corner (the model bench prints both). The two-pole fit leaves out the OTA's
-higher poles and its zero.
-Its distortion comes only from the static cubic and the swing limits, so it
-leaves out what the OTA adds at the harmonics' frequencies. At 0.8 Vppd,
-1 MHz and the 12 dB step, the model gives -93.9, -77.0 and -70.8 dB of THD at
-typical, slow_hot and fs_hot_low (doc/runs/model_spectrum.txt), where the
-transistors give -85.7, -69.8 and -70.0 dB in the thd row above. The
-long-spectrum distortion figures below are therefore optimistic, by 0.8 to
-8 dB at 1 MHz.
+The model follows the transistors closely in gain and at the 1 MHz test
+tone, and less closely elsewhere. Its 12 dB bandwidth lies 6 to 16% above
+the transistors' at every corner (the model bench prints both), because the
+two-pole fit leaves out the OTA's higher poles and its zero. At 0.8 Vppd,
+1 MHz and the 12 dB step its THD lies within 0.9 dB of the transistors' at
+every corner (the model_thd row above, extracted blocks): it gives -86.3
+against -85.9 dB at typical and -70.0 against -69.1 dB at slow_hot. It is
+slightly optimistic at the hot, low-supply corners, because it leaves out
+most of the transistors' fifth harmonic, which is about -80 dBc there. The
+distortion is fitted from tones between 0.3 and 2 MHz, so treat the
+long-spectrum figures at 5 and 10 MHz as estimates.
 
 Long spectra
 ------------
@@ -267,9 +275,9 @@ These curves come from the Verilog-A model fitted at typical and at
 fs_hot_low, the corner whose fitted card predicts the largest third harmonic
 at the 12 dB step (``make model-spectrum``, record in
 doc/runs/model_spectrum.txt). Each tone is a coherent record of 4096 samples
-over 31 cycles after the start-up transient. The same runs with the cubic and
-the limits removed give a floor below -245 dB, so the figures are the model's
-and not the simulator's.
+over 31 cycles after the start-up transient. The same runs with the three
+cubics removed and the limits at 100 V give a floor below -249 dB, so the
+figures are the model's and not the simulator's.
 
 .. list-table:: Model, 0.8 Vppd output at 1 MHz
    :header-rows: 1
@@ -282,32 +290,33 @@ and not the simulator's.
      - -3 dB bandwidth, typical (MHz)
      - -3 dB bandwidth, fs_hot_low (MHz)
    * - 0 dB
-     - -101.0
-     - 101.1
-     - -79.7
-     - 79.7
+     - -94.1
+     - 94.2
+     - -77.7
+     - 77.7
      - 57.3
      - 66.1
    * - 6 dB
-     - -97.5
-     - 97.6
-     - -76.2
-     - 76.2
+     - -90.6
+     - 90.7
+     - -74.2
+     - 74.2
      - 37.7
      - 45.7
    * - 12 dB
-     - -93.2
-     - 93.3
-     - -71.8
-     - 71.9
+     - -86.3
+     - 86.3
+     - -69.9
+     - 69.9
      - 21.4
      - 26.5
 
 Over 0.2 to 1.0 Vppd the model's THD rises by about 12 dB for each doubling
-of the amplitude, as a cubic gives, and reaches -66.4 dB at 1.0 Vppd on the
-12 dB step at fs_hot_low. From 100 kHz to 10 MHz at 0.8 Vppd it rises by
-10 dB at typical on the 0 dB step and by less on the others, as the loop gain
-falls.
+of the amplitude, as a cubic gives, and reaches -63.3 dB at 1.0 Vppd on the
+12 dB step at fs_hot_low. At 0.8 Vppd it rises with frequency, because the
+output stage's error referred to the input grows as the loop gain falls. On
+the 12 dB step at typical it is -98.9 dB at 100 kHz, -86.3 dB at 1 MHz and
+-67.1 dB at 5 MHz (doc/runs/model_spectrum.txt).
 
 .. figure:: plots/gain_vs_frequency.png
 

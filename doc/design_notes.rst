@@ -727,3 +727,48 @@ Cause
 Fix
    sizing/simlog.py takes either line as every cell drawn, and still refuses
    any other.
+
+Open-loop HD3 record that read start-up drift as distortion
+-----------------------------------------------------------
+
+Symptom
+   doc/runs/open_loop_hd3.txt gave an open-loop HD3 of -43.5 dBc at 1 MHz and
+   typical, and a THD 7 dB above that HD3, while the closed loop at 12 dB
+   gave -85.9 dBc of THD. The loop gain at 3 MHz (about 16 dB) can't
+   account for that gap.
+
+Cause
+   benches/openloop_hd3.sp started its drive at sine phase. The OTA's
+   dominant pole then leaves an output drift about as large as the tone,
+   which decays over a few microseconds, and the five-period DFT without a
+   window read the drift as harmonics.
+
+Fix
+   The open-loop tones are now the model bench's own. Their drive rises from
+   zero at the phase where the dominant pole needs little start-up, and the
+   slow drift is removed before the harmonics are read. ``make
+   open-loop-hd3`` records the bench's figures at 0.3, 1 and 2 MHz, and
+   benches/openloop_hd3.sp is gone. The open-loop HD3 at 1 MHz is -71.0 dBc
+   at typical and -57.4 dBc at slow_hot.
+
+Static cubic of the model fitted from the wrong sweep
+-----------------------------------------------------
+
+Symptom
+   With its distortion fitted from a DC sweep alone, the model gave -93.9 dB
+   of THD at 1 MHz and typical on the 12 dB step, where the transistors gave
+   -85.9 dB, and it was optimistic by 0.8 to 8 dB over the corners.
+
+Cause
+   The OTA's distortion is not static. The output stage's error referred to
+   the input rises as the first stage's gain falls with frequency, and the
+   DC sweep, run at the 0 dB tap with one input swept, gave a cubic two to
+   three times the one that the harmonics show.
+
+Fix
+   The model carries an input-pair cubic before the dominant pole and an
+   output-stage cubic after it beside the static one, and the model bench
+   fits all three from open-loop tones at 0.3, 1 and 2 MHz under the 12 dB
+   loading, with the model's own swing limiter counted in (left out, it put
+   slow_cold 3.4 dB pessimistic). model_thd is now 0.08 to 0.90 dB over the
+   six corners.

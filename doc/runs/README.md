@@ -8,7 +8,7 @@ The files here are the records of runs that are too long or too broad for CI. Ea
 | crossings_elt.txt | `make crossings-elt` | sizing/crossings.py with `--config signoff/illa_elt.toml` | 5.7 min (112 runs, 4 at a time, beside other work) |
 | gain_mismatch.txt | `make gain-mismatch` | sizing/gain_mismatch.py | 35 s |
 | output_cm_mismatch.txt | `make outcm-mismatch` | the Makefile target | 22 s |
-| open_loop_hd3.txt | `make open-loop-hd3` | the Makefile target and benches/openloop_hd3.sp | 2.5 min |
+| open_loop_hd3.txt | `make open-loop-hd3` | the Makefile target and benches/model_bench.py | 8.8 min (one corner at a time) |
 | model_spectrum.txt, model_spectrum_gain.csv, model_spectrum_distortion.csv | `make model-spectrum` | model/spectrum.py | 40 s (2 at a time) |
 | noise_density.txt | `make noise-density` | sizing/noise_density.py and benches/noise_sweep.sp | 7 s |
 | noise_density_before.txt | the same target on revision e78fc48, before the noise work | sizing/noise_density.py | kept as it was written |
@@ -65,15 +65,15 @@ The second `make gain-mismatch` records the centred strings. One pass was enough
 
 ## Open-loop distortion
 
-`make open-loop-hd3` drives the OTA's gates with a 1 MHz differential tone while each gate is held at its tap's DC level through a filter far slower than the run, so the loop is closed for the operating point and open for the tone. The drive is sized from the open-loop gain at 1 MHz for 0.8 Vppd at the output, with the 12 dB taps selected. The record gives THD and HD3 at every corner of signoff/illa.toml.
+`make open-loop-hd3` runs the model bench of signoff/illa.toml at every corner and keeps its open-loop figures. The bench drives the OTA's gates with a differential tone at 0.3, 1 and 2 MHz while each gate is held at its tap's DC level through a filter far slower than the run, so the loop is closed for the operating point and open for the tone. The drive is sized from the open-loop gain at the tone for 0.8 Vppd at the output, with the 12 dB taps selected, and it rises from zero at the phase where the dominant pole needs little start-up. The slow drift that remains is removed before the third harmonic is read. The record gives the HD3 at each tone and, beside it, the transistors' closed-loop THD at 1 MHz on the 12 dB step.
 
 ## Model spectra
 
-`make model-spectrum` fits the Verilog-A model at every corner of signoff/illa.toml with the model bench, and then simulates the model alone, with the card of typical and of the worst corner. The worst corner is the one whose card predicts the largest third harmonic for the 12 dB step at 0.8 Vppd and 1 MHz, from c3 and the loop gain at 3 MHz. Because the model's cubic is referred to the OTA input, this corner need not be the one with the least loop gain, and the record lists both.
+`make model-spectrum` fits the Verilog-A model at every corner of signoff/illa.toml with the model bench, and then simulates the model alone, with the card of typical and of the worst corner. The worst corner is the one whose card predicts the largest third harmonic for the 12 dB step at 0.8 Vppd and 1 MHz, from the three cubics, the swing limiter and the loop gain at 3 MHz. Because the cubics are referred to the OTA input, this corner need not be the one with the least loop gain, and the record lists both.
 
-Each step gets an AC sweep from 10 kHz to 1 GHz, for its -3 dB bandwidth and peaking, and tones for THD and SFDR at 0.2 to 1.0 Vppd at 1 MHz and at 100 kHz to 10 MHz at 0.8 Vppd. The drive of each tone is sized from an AC run at the tone. A tone is a transient of 4096 samples over 31 cycles after the start-up, with a maximum step of 1/8 sample, and a record whose bins next to the fundamental are above -130 dBc is refused as not coherent. The same runs with c3 = 0 and no swing limits give the numerical floor, which is also recorded. A point that can't be measured is written as FAILED, and the target then exits non-zero. The two CSV files hold the data of the plots.
+Each step gets an AC sweep from 10 kHz to 1 GHz, for its -3 dB bandwidth and peaking, and tones for THD and SFDR at 0.2 to 1.0 Vppd at 1 MHz and at 100 kHz to 10 MHz at 0.8 Vppd. The drive of each tone is sized from an AC run at the tone. A tone is a transient of 4096 samples over 31 cycles after the start-up, with a maximum step of 1/8 sample, and a record whose bins next to the fundamental are above -130 dBc is refused as not coherent. The same runs with the three cubics at 0 and the swing limits at 100 V give the numerical floor, which is also recorded. A point that can't be measured is written as FAILED, and the target then exits non-zero. The two CSV files hold the data of the plots.
 
-Note that these figures describe the model, whose distortion comes only from its fitted cubic and swing limits. They are not a substitute for a transistor run such as `make open-loop-hd3` or the thd bench.
+Note that these figures describe the model, whose distortion comes only from its fitted cubics and swing limits. They are not a substitute for a transistor run such as `make open-loop-hd3` or the thd bench.
 
 ## Noise density
 
