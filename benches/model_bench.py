@@ -134,8 +134,10 @@ chn tnf 0 1
 * the dominant pole needs little start-up, so the output drifts by millivolts only.
 vinject inject 0 dc 0 ac 0.5
 bdrive drive 0 v = v(inject) + {amplitude:.10g}*cos({omega:.10g}*time + {phase:.10g})*(1 - exp(-time/{ramp:.10g}))
-bgp gp 0 v = v(tpf) + v(drive)
-bgn gn 0 v = v(tnf) - v(drive)
+bgp gps 0 v = v(tpf) + v(drive)
+bgn gns 0 v = v(tnf) - v(drive)
+rgp gps gp 1k
+rgn gns gn 1k
 .nodeset v(outp)=0.7 v(outn)=0.7
 .option method=gear
 
