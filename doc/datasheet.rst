@@ -290,23 +290,23 @@ figures are the model's and not the simulator's.
      - -3 dB bandwidth, typical (MHz)
      - -3 dB bandwidth, fs_hot_low (MHz)
    * - 0 dB
-     - -94.1
-     - 94.2
+     - -94.0
+     - 94.0
      - -77.7
      - 77.7
      - 57.3
      - 66.1
    * - 6 dB
-     - -90.6
-     - 90.7
+     - -90.5
+     - 90.5
      - -74.2
      - 74.2
      - 37.7
      - 45.7
    * - 12 dB
-     - -86.3
-     - 86.3
-     - -69.9
+     - -86.1
+     - 86.1
+     - -69.8
      - 69.9
      - 21.4
      - 26.5
@@ -315,8 +315,8 @@ Over 0.2 to 1.0 Vppd the model's THD rises by about 12 dB for each doubling
 of the amplitude, as a cubic gives, and reaches -63.3 dB at 1.0 Vppd on the
 12 dB step at fs_hot_low. At 0.8 Vppd it rises with frequency, because the
 output stage's error referred to the input grows as the loop gain falls. On
-the 12 dB step at typical it is -98.9 dB at 100 kHz, -86.3 dB at 1 MHz and
--67.1 dB at 5 MHz (doc/runs/model_spectrum.txt).
+the 12 dB step at typical it is -98.5 dB at 100 kHz, -86.1 dB at 1 MHz and
+-66.7 dB at 5 MHz (doc/runs/model_spectrum.txt).
 
 .. figure:: plots/gain_vs_frequency.png
 

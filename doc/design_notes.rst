@@ -748,7 +748,7 @@ Fix
    zero at the phase where the dominant pole needs little start-up, and the
    slow drift is removed before the harmonics are read. ``make
    open-loop-hd3`` records the bench's figures at 0.3, 1 and 2 MHz, and
-   benches/openloop_hd3.sp is gone. The open-loop HD3 at 1 MHz is -71.0 dBc
+   benches/openloop_hd3.sp is gone. The open-loop HD3 at 1 MHz is -70.7 dBc
    at typical and -57.4 dBc at slow_hot.
 
 Static cubic of the model fitted from the wrong sweep

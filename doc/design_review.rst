@@ -25,7 +25,7 @@ layout is drawn yet).
      - Open-loop HD3 of the OTA under the 12 dB load budgeted at -40 dBc
        or better at slow_cold and slow_hot.
      - thd12 at every corner. ``make open-loop-hd3`` records the open-loop HD3
-       of the OTA at 0.8 Vppd and 1 MHz under the 12 dB loading: -68.1 dBc
+       of the OTA at 0.8 Vppd and 1 MHz under the 12 dB loading: -67.9 dBc
        at slow_cold, -57.4 dBc at slow_hot and -53.7 dBc at fs_hot_low
        (doc/runs/open_loop_hd3.txt, every block extracted). An earlier
        record of -43.5 and -44.8 dBc read a start-up drift as distortion
