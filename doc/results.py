@@ -20,6 +20,7 @@ SOURCES = {
     "logic": "RTL in Icarus and ngspice",
     "flow": "routed layout (OpenROAD)",
     "tone": TRANSISTORS + ", gain control as kit cells",
+    "dualtone": TRANSISTORS + " in both channels of the dual, its wiring as estimated loads, both gain controls as kit cells",
     "power": TRANSISTORS + ", gain control as kit cells",
     "corecm": "OTA and CMFB extracted",
     "bias": "bias extracted",
@@ -38,6 +39,9 @@ SECTIONS = [
     ("Bias and network alone", "illa_blocks", None),
     ("Whole amplifier drawn", "illa_top", "whole amplifier extracted with its top-level wiring"),
     ("Amplifier with the enclosed-gate core", "illa_elt", dict(ELT_SOURCES, default=ELT_TRANSISTORS)),
+    ("Dual amplifier drawn", "illa_dual", {"default": "whole dual extracted flat with its top-level wiring",
+                                           "dualpower": "whole dual extracted flat with its top-level wiring, "
+                                                        "both gain controls as kit cells"}),
 ]
 
 # Wave and enclosed-gate cores: unit figures from the unit record, then rows of the two amplifier runs
