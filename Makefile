@@ -59,7 +59,7 @@ test: deps all logic-check
 
 # every configuration in signoff/, drawn blocks first
 CONFIGS = signoff/illa_core.toml signoff/illa_core_elt.toml signoff/illa_blocks.toml signoff/illa_top.toml \
-          signoff/illa.toml signoff/illa_elt.toml
+          signoff/illa_dual.toml signoff/illa.toml signoff/illa_elt.toml
 
 signoff: deps all layout
 	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
@@ -93,10 +93,11 @@ LAYOUT_SOURCES = layout/place.py layout/parts.py layout/route.py layout/wave.py 
 BLOCKS = illa_bias illa_ota illa_cmfb illa_network
 ELT_BLOCKS = illa_ota illa_cmfb
 
-layout: deps $(BLOCKS:%=build/gds/%.gds) build/gds/illa_amp.gds build/gds/illa_amp.spice $(ELT_BLOCKS:%=build/gds/%_elt.gds)
+layout: deps $(BLOCKS:%=build/gds/%.gds) build/gds/illa_amp.gds build/gds/illa_amp.spice $(ELT_BLOCKS:%=build/gds/%_elt.gds) \
+        build/gds/illa_dual.gds build/gds/illa_dual.spice
 
 # top cell from the drawn blocks, and its schematic with the blocks' subcircuits for LVS
-build/gds/illa_amp.gds: layout/illa_amp.py $(BLOCKS:%=build/gds/%.gds)
+build/gds/illa_amp.gds: layout/illa_amp.py layout/toplevel.py $(BLOCKS:%=build/gds/%.gds)
 	$(PYTHON) layout/illa_amp.py --out $@
 
 # The top cell's wiring is drawn, so the estimated wire loads of circuit/illa_amp.spice stay out.
@@ -104,6 +105,17 @@ build/gds/illa_amp.spice: circuit/illa_amp.spice $(BLOCKS:%=circuit/%.spice)
 	{ echo "* ILLA amplifier with its blocks, joined by make from circuit/ without the top-level wire loads"; \
 	  for block in $(BLOCKS); do echo; cat circuit/$$block.spice; done; \
 	  echo; grep -v cparasitic circuit/illa_amp.spice; } > $@
+
+# the dual: two references of the top cell beside the decoupling strip, and its schematic joined the same way
+build/gds/illa_dual.gds: layout/illa_dual.py layout/illa_amp.py layout/toplevel.py circuit/illa_dual.spice circuit/illa_amp.spice \
+                         $(LAYOUT_SOURCES) $(BLOCKS:%=build/gds/%.gds)
+	$(PYTHON) layout/illa_dual.py --out $@
+
+build/gds/illa_dual.spice: circuit/illa_dual.spice circuit/illa_amp.spice $(BLOCKS:%=circuit/%.spice)
+	{ echo "* ILLA dual amplifier with illa_amp and its blocks, joined by make from circuit/ without the top-level wire loads"; \
+	  for block in $(BLOCKS); do echo; cat circuit/$$block.spice; done; \
+	  echo; grep -v cparasitic circuit/illa_amp.spice; \
+	  echo; grep -v cparasitic circuit/illa_dual.spice; } > $@
 
 # Record the Wave and enclosed-gate units side by side
 .PHONY: unit-comparison
@@ -118,6 +130,12 @@ unit-comparison: layout
 top-wiring: layout
 	$(PYTHON) sizing/wire_loads.py
 
+# Record the dual's own wiring capacitance, between the channels and the pins
+.PHONY: dual-wiring
+
+dual-wiring: layout
+	$(PYTHON) sizing/wire_loads.py --level illa_dual
+
 # each block from its netlist by its own script
 $(BLOCKS:%=build/gds/%.gds): build/gds/%.gds: circuit/%.spice layout/%.py $(LAYOUT_SOURCES)
 	$(PYTHON) layout/$*.py --out $@
@@ -131,6 +149,7 @@ layout-png: layout
 	$(PYTHON) layout/png.py build/gds/illa_ota_elt.gds build/gds/illa_cmfb_elt.gds doc/plots/illa_core_elt_layout.png
 	$(PYTHON) layout/png.py build/gds/illa_network.gds doc/plots/illa_network_layout.png --size 700x1000
 	$(PYTHON) layout/png.py build/gds/illa_amp.gds doc/plots/illa_amp_layout.png --size 700x940
+	$(PYTHON) layout/png.py build/gds/illa_dual.gds doc/plots/illa_dual_layout.png --size 1400x900
 
 # Run 30 mismatch samples of the output common mode
 outcm-mismatch: layout

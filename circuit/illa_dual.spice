@@ -5,17 +5,27 @@
 xa vdd vss inp_a inn_a outp_a outn_a vcm sel0_a sel6_a sel12_a illa_amp
 xb vdd vss inp_b inn_b outp_b outn_b vcm sel0_b sel6_b sel12_b illa_amp
 
-* supply decoupling in the strip between the channels, four 24u by 100u plates (about 14 pF)
-XDC1 vdd vss cap_cmim w=24u l=100u
-XDC2 vdd vss cap_cmim w=24u l=100u
-XDC3 vdd vss cap_cmim w=24u l=100u
-XDC4 vdd vss cap_cmim w=24u l=100u
+* supply decoupling in the strip between the channels, three 35u by 153u plates (24 pF)
+XDC1 vdd vss cap_cmim w=35u l=153u
+XDC2 vdd vss cap_cmim w=35u l=153u
+XDC3 vdd vss cap_cmim w=35u l=153u
 
-* top-level wiring of the drawn dual, estimated until the cell is drawn
-* Each pin runs straight to the cell's edge, and vdd, vss and vcm cross both channels.
-XCW1 outp_a vss cparasitic c=10f
-XCW2 outn_a vss cparasitic c=10f
-XCW3 outp_b vss cparasitic c=10f
-XCW4 outn_b vss cparasitic c=10f
-XCW5 vcm vss cparasitic c=40f
+* top-level wiring of the drawn dual, from doc/runs/dual_wiring.txt (make dual-wiring)
+* Each pin runs straight down on Metal5 to the cell's bottom edge, and vcm crosses both channels on
+* TopMetal2. The supplies' wiring is left out, because it lies across the decoupling.
+XCW1 inp_a vss cparasitic c=14.5f
+XCW2 inn_a vss cparasitic c=14.5f
+XCW3 outp_a vss cparasitic c=1f
+XCW4 outn_a vss cparasitic c=1f
+XCW5 sel0_a vss cparasitic c=14.5f
+XCW6 sel6_a vss cparasitic c=14.5f
+XCW7 sel12_a vss cparasitic c=13f
+XCW8 inp_b vss cparasitic c=14.5f
+XCW9 inn_b vss cparasitic c=14.5f
+XCW10 outp_b vss cparasitic c=1f
+XCW11 outn_b vss cparasitic c=1f
+XCW12 sel0_b vss cparasitic c=14.5f
+XCW13 sel6_b vss cparasitic c=14.5f
+XCW14 sel12_b vss cparasitic c=13f
+XCW15 vcm vss cparasitic c=62f
 .ends illa_dual

@@ -772,3 +772,18 @@ Fix
    loading, with the model's own swing limiter counted in (left out, it put
    slow_cold 3.4 dB pessimistic). model_thd is now 0.08 to 0.90 dB over the
    six corners.
+
+Wide substrate tie strip in the dual's strip
+--------------------------------------------
+
+Symptom
+   A substrate tie strip from ``parts.tap_strip`` wider than about 0.6 um
+   gave 4 M2.c and 2,428 M2.c1 items in the kit's DRC of the dual.
+
+Cause
+   The strip's Via1 array fills its whole width, while its Metal2 bar stays
+   0.4 um wide, so the vias stand outside the bar's enclosure.
+
+Fix
+   The tie in the dual's strip is kept at 0.5 um wide, with a Metal4 vss
+   spine over it and vias to it every 10 um.

@@ -59,3 +59,29 @@ def test_garbled_capacitor_fails():
 def test_netlist_without_wiring_fails():
     with pytest.raises(wire_loads.WiringError):
         wire_loads.net_capacitance("X0 a b vss vss sg13_lv_nmos w=1u l=1u\n")
+
+
+def test_two_copies_of_one_block():
+    right = read("right")
+    nets = {"first": {"q": "qa", "r": "s"}, "second": {"q": "qb", "r": "s"}}
+    loads = wire_loads.top_level(read("pair"), {"first": right, "second": right}, nets)
+    print(loads)
+    # qa: 2.25 fF flat, 0.75 on the first copy's q; qb: 1.75 flat, 0.75 on the second's
+    assert loads["qa"] == pytest.approx(1.5e-15)
+    assert loads["qb"] == pytest.approx(1.0e-15)
+    # s: 10.5 fF flat, 4.25 on each copy's r
+    assert loads["s"] == pytest.approx(2.0e-15)
+
+
+def test_dual_level_instances():
+    instances = wire_loads.dual()
+    print(instances)
+    assert sorted(instances) == ["xa", "xb"]
+    assert {cell for cell, _ in instances.values()} == {"illa_amp"}
+    assert instances["xb"][1]["inn"] == "inn_b"
+    assert instances["xa"][1]["vss"] == "vss"
+
+
+def test_record_lines():
+    lines = wire_loads.record(["title"], {"b": 2.3e-15, "a": 12.5e-15})
+    assert lines == ["title", "", "  net          fF", "  a            12.5", "  b             2.3"]
