@@ -191,6 +191,54 @@ fault-model-record: layout model
 	    grep -o 'rp2=[^ ]*' $$copy/build/signoff/illa.sim.model/spec/model/typical/illa_model.card; \
 	  done; } > doc/runs/fault_model_parameter.txt
 
+# Record the dual tone bench at every corner, each corner in a folder of its own
+.PHONY: dual-tone-corners
+DUAL_TONE_CORNERS = typical slow_cold slow_hot fast_hot fast_cold fs_hot_low
+DUAL_TONE_JOBS ?= 3
+DUAL_TONE_RUNS = build/dual_tone/corners
+
+dual-tone-corners: layout rtl
+	rm -rf $(DUAL_TONE_RUNS) && mkdir -p $(DUAL_TONE_RUNS)
+	start=$$(date +%s); \
+	printf '%s\n' $(DUAL_TONE_CORNERS) | xargs -P $(DUAL_TONE_JOBS) -I CORNER sh -c \
+	  'echo "dual-tone-corners: CORNER" >&2; signoff sim signoff/illa.toml dualtone --corner CORNER --out $(DUAL_TONE_RUNS)/CORNER > $(DUAL_TONE_RUNS)/CORNER.log 2>&1' \
+	  || true; \
+	minutes=$$(awk -v seconds=$$(( $$(date +%s) - start )) 'BEGIN { printf "%.1f", seconds / 60 }'); \
+	status=0; \
+	{ echo "Dual tone bench (benches/dualtone.sp) at every corner of signoff/illa.toml, written by make dual-tone-corners."; \
+	  echo "Channel A holds 12 dB with a 1 MHz tone at 0.8 Vppd out while channel B steps 0, 6, 12 and 0 dB."; \
+	  echo "The four blocks are simulated from their extracted layouts and the gain controls as the transistors of"; \
+	  echo "their kit cells. The verdict is signoff's against the dual_tone row, and the time points and CPU time are"; \
+	  echo "ngspice's, from its log."; \
+	  echo; \
+	  echo "| Corner | dual_tone_error_db (dB) | Time points | CPU time (s) | Verdict |"; \
+	  echo "|---|---|---|---|---|"; \
+	  for corner in $(DUAL_TONE_CORNERS); do \
+	    folder=$(DUAL_TONE_RUNS)/$$corner/spec/dualtone/$$corner; \
+	    figure=$$(sed -n 's/^dual_tone_error_db = //p' $$folder/post.log 2>/dev/null); \
+	    points=$$(sed -n 's/^No. of Data Rows : //p' $$folder/run.log 2>/dev/null); \
+	    cpu=$$(sed -n 's/^Total analysis time (seconds) = //p' $$folder/run.log 2>/dev/null); \
+	    row=$$(grep '^row dual_tone, ' $(DUAL_TONE_RUNS)/$$corner.log 2>/dev/null); \
+	    limit=$$(echo "$$row" | sed -n 's/.*(\(at [^)]*\)).*/, \1/p'); \
+	    case "$$row" in \
+	      "row dual_tone, met"*) verdict="met$$limit";; \
+	      "row dual_tone, missed"*) verdict="MISSED$$limit";; \
+	      *) verdict="RUN FAILED";; \
+	    esac; \
+	    for value in "$$figure" "$$points" "$$cpu"; do \
+	      echo "$$value" | grep -Eqx '[0-9.eE+-]+' || verdict="RUN FAILED"; \
+	    done; \
+	    if [ "$$verdict" = "RUN FAILED" ]; then \
+	      status=1; echo "dual-tone-corners: no figure at $$corner, see $(DUAL_TONE_RUNS)/$$corner.log" >&2; \
+	    fi; \
+	    echo "| $$corner | $${figure:-none} | $${points:-none} | $${cpu:-none} | $$verdict |"; \
+	  done; \
+	  echo; \
+	  echo "Wall time $$minutes min on 8 cores, $(DUAL_TONE_JOBS) corners at a time."; \
+	} > doc/runs/dual_tone_corners.txt; \
+	cat doc/runs/dual_tone_corners.txt; \
+	exit $$status
+
 # Spectra and gain of the fitted model at typical and at its worst corner
 model-spectrum: layout model
 	$(PYTHON) model/spectrum.py --jobs 2

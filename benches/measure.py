@@ -185,6 +185,14 @@ def measure_tone(time, source, output, frequency, windows):
     return gains, max(errors)
 
 
+def measure_dual_tone(time, channel_a, channel_b, frequency, windows_a, windows_b):
+    """Gains of both channels in their own windows, and the worst error of either."""
+    gains_a, error_a = measure_tone(time, *channel_a, frequency, windows_a)
+    gains_b, error_b = measure_tone(time, *channel_b, frequency, windows_b)
+    progress(f"worst error {error_a:.6g} dB on channel A, {error_b:.6g} dB on channel B")
+    return gains_a, gains_b, max(error_a, error_b)
+
+
 def settle_time(time, values, final, band):
     """Time of the last exit from the band around final, or the record start."""
     limit = band * abs(final)
@@ -282,6 +290,16 @@ def run_tone(args):
     return lines + [("tone_error_db", error)]
 
 
+def run_dual_tone(args):
+    time, (source_a, output_a, source_b, output_b) = read_record(args.file, vectors=4)
+    gains_a, gains_b, error = measure_dual_tone(
+        time, (source_a, output_a), (source_b, output_b), args.f0, args.window_a, args.window_b
+    )
+    lines = [(f"dual_tone_a_gain_{index}_db", gain) for index, gain in enumerate(gains_a)]
+    lines += [(f"dual_tone_b_gain_{index}_db", gain) for index, gain in enumerate(gains_b)]
+    return lines + [("dual_tone_points", len(time)), ("dual_tone_error_db", error)]
+
+
 def run_startup(args):
     time, (supply, *signals) = read_record(args.file, min_vectors=2)
     expected = read_point(args.expected, len(signals)) if args.expected else None
@@ -359,6 +377,15 @@ def build_parser():
     tone.add_argument("--f0", type=positive_float, required=True)
     tone.add_argument("--window", type=window, action="append", required=True)
     tone.set_defaults(handler=run_tone)
+
+    dual = commands.add_parser(
+        "dualtone", help="gain of both channels of 't vin_a t vout_a t vin_b t vout_b' in time windows"
+    )
+    dual.add_argument("file")
+    dual.add_argument("--f0", type=positive_float, required=True)
+    dual.add_argument("--window-a", type=window, action="append", required=True)
+    dual.add_argument("--window-b", type=window, action="append", required=True)
+    dual.set_defaults(handler=run_dual_tone)
 
     startup = commands.add_parser("startup", help="settling of 't vdd t s1 ...' after the ramp")
     startup.add_argument("file")

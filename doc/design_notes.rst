@@ -787,3 +787,24 @@ Cause
 Fix
    The tie in the dual's strip is kept at 0.5 um wide, with a Metal4 vss
    spine over it and vias to it every 10 um.
+
+Run time of the whole dual with its logic
+-----------------------------------------
+
+Symptom
+   The dual with both gain controls took about 34 ms of CPU a time point,
+   2.6 times one channel's 13 ms, and each clock edge added about 35 time
+   points, so a run shaped like the single-channel tone bench would have
+   taken well over 10 minutes at typical.
+
+Cause
+   Twice the devices, and the solver's fine steps at every clock edge of the
+   shared clock, which the two gain controls both see.
+
+Fix
+   benches/dualtone.sp clocks only in short bursts around reset and each of
+   channel B's changes, measures over whole 1 us periods, and starts
+   channel A's first window about 0.4 us after its own tap change. The run is
+   6.25 us, about 9,200 time points and 5 minutes of CPU at typical
+   (doc/runs/dual_tone_corners.txt). The KLU solver saved only 7%, so the
+   deck keeps the default one.

@@ -190,6 +190,91 @@ def test_tone_short_window():
         measure.measure_tone(time, source, output, F0, [(25e-6, 40e-6, 4.0)])
 
 
+# Dual tone records
+
+B_CHANGES = (3.1e-6, 4.6e-6, 6.1e-6)
+A_WINDOWS = [(2.7e-6, 3.7e-6, 4.0), (4.2e-6, 5.2e-6, 4.0), (5.7e-6, 6.7e-6, 4.0)]
+B_WINDOWS = [(3.4e-6, 4.4e-6, 2.0), (4.9e-6, 5.9e-6, 4.0), (6.4e-6, 7.4e-6, 1.0)]
+A_NOMINAL = [12.0412] * 3
+B_NOMINAL = [6.0206, 12.0412, 0.0]
+
+
+def dual_tone_record(offsets_a=(0.0, 0.0, 0.0), offsets_b=(0.0, 0.0, 0.0), jitter=0.5):
+    time = time_axis(7.4e-6, 2e-9, jitter=jitter)
+    phase = 2 * np.pi * F0 * time
+    source = 0.1 * np.sin(phase + 0.2)
+
+    # Hold channel A at 12 dB, off by each window's offset
+    gains_a = [4.0 * 10 ** (offset / 20) for offset in offsets_a]
+    gain_a = np.select([time < 3.95e-6, time < 5.45e-6], gains_a[:2], gains_a[2])
+
+    # Step channel B from 0 dB at each change
+    gains_b = [ratio * 10 ** (offset / 20) for (_, _, ratio), offset in zip(B_WINDOWS, offsets_b)]
+    gain_b = np.select(
+        [time < B_CHANGES[0], time < B_CHANGES[1], time < B_CHANGES[2]], [1.0, *gains_b[:2]], gains_b[2]
+    )
+
+    # Invert and delay both outputs as the amplifier does
+    output_a = -gain_a * 0.1 * np.sin(phase + 0.2 - 0.7) + 0.01
+    output_b = -gain_b * 0.1 * np.sin(phase + 0.2 - 0.4) - 0.02
+    return time, (source, output_a), (source, output_b)
+
+
+def test_dual_tone_exact_gains():
+    time, channel_a, channel_b = dual_tone_record()
+    gains_a, gains_b, error = measure.measure_dual_tone(
+        time, channel_a, channel_b, F0, A_WINDOWS, B_WINDOWS
+    )
+    assert gains_a == pytest.approx(A_NOMINAL, abs=0.002)
+    assert gains_b == pytest.approx(B_NOMINAL, abs=0.002)
+    assert error < 0.002
+
+
+@pytest.mark.parametrize(
+    "offsets_a, offsets_b",
+    [
+        ((0.3, 0.0, 0.0), (0.1, 0.0, 0.0)),
+        ((0.1, 0.0, 0.0), (0.0, 0.0, -0.3)),
+        ((0.0, 0.0, -0.3), (0.0, 0.15, 0.0)),
+        ((0.0, 0.15, 0.0), (0.3, 0.0, 0.0)),
+        ((0.1, 0.0, -0.3), (0.0, 0.0, 0.0)),
+        ((-0.3, 0.0, 0.1), (0.0, 0.0, 0.0)),
+        ((0.0, 0.0, 0.0), (0.0, 0.3, -0.1)),
+        ((0.0, 0.0, 0.0), (-0.1, 0.0, 0.3)),
+    ],
+)
+def test_dual_tone_worst_window(offsets_a, offsets_b):
+    time, channel_a, channel_b = dual_tone_record(offsets_a, offsets_b)
+    gains_a, gains_b, error = measure.measure_dual_tone(
+        time, channel_a, channel_b, F0, A_WINDOWS, B_WINDOWS
+    )
+    assert gains_a == pytest.approx([n + o for n, o in zip(A_NOMINAL, offsets_a)], abs=0.002)
+    assert gains_b == pytest.approx([n + o for n, o in zip(B_NOMINAL, offsets_b)], abs=0.002)
+    assert error == pytest.approx(0.3, abs=0.005)
+
+
+def test_dual_tone_channels_kept_apart():
+    # Channel A's record in channel B's place holds 12 dB where B returns to 0 dB
+    time, channel_a, channel_b = dual_tone_record()
+    _, gains_b, error = measure.measure_dual_tone(
+        time, channel_b, channel_a, F0, A_WINDOWS, B_WINDOWS
+    )
+    assert gains_b == pytest.approx(A_NOMINAL, abs=0.002)
+    assert error == pytest.approx(12.0412, abs=0.005)
+
+
+def test_dual_tone_short_window():
+    time, channel_a, channel_b = dual_tone_record()
+    with pytest.raises(measure.MeasureError, match="less than one period"):
+        measure.measure_dual_tone(
+            time, channel_a, channel_b, F0, A_WINDOWS, [(6.5e-6, 7.4e-6, 1.0)]
+        )
+    with pytest.raises(measure.MeasureError, match="don't fit"):
+        measure.measure_dual_tone(
+            time, channel_a, channel_b, F0, [(6.5e-6, 7.6e-6, 4.0)], B_WINDOWS
+        )
+
+
 # Start-up records
 
 RAMP_END = 10e-6
@@ -365,6 +450,64 @@ def test_cli_tone_lines(tmp_path):
     assert list(lines) == ["tone_gain_0_db", "tone_gain_1_db", "tone_gain_2_db", "tone_error_db"]
     assert lines["tone_gain_2_db"] == pytest.approx(12.3412, abs=0.002)
     assert lines["tone_error_db"] == pytest.approx(0.3, abs=0.005)
+
+
+def dual_tone_arguments(name):
+    windows = [f"--window-a={start}:{stop}:{ratio}" for start, stop, ratio in A_WINDOWS]
+    windows += [f"--window-b={start}:{stop}:{ratio}" for start, stop, ratio in B_WINDOWS]
+    return ["dualtone", name, "--f0", "1e6", *windows]
+
+
+def test_cli_dual_tone_lines(tmp_path):
+    time, channel_a, channel_b = dual_tone_record((0.0, -0.2, 0.0), (0.0, 0.0, 0.1))
+    write_record(tmp_path / "dualtone.txt", time, *channel_a, *channel_b)
+    result = run_cli(*dual_tone_arguments("dualtone.txt"), signoff_dir=tmp_path)
+    assert result.returncode == 0, result.stderr
+    lines = figures(result.stdout)
+    assert list(lines) == [
+        "dual_tone_a_gain_0_db", "dual_tone_a_gain_1_db", "dual_tone_a_gain_2_db",
+        "dual_tone_b_gain_0_db", "dual_tone_b_gain_1_db", "dual_tone_b_gain_2_db",
+        "dual_tone_points", "dual_tone_error_db",
+    ]
+    assert lines["dual_tone_a_gain_1_db"] == pytest.approx(11.8412, abs=0.002)
+    assert lines["dual_tone_b_gain_2_db"] == pytest.approx(0.1, abs=0.002)
+    assert lines["dual_tone_points"] == len(time)
+    assert lines["dual_tone_error_db"] == pytest.approx(0.2, abs=0.005)
+
+
+@pytest.mark.parametrize(
+    "case, message",
+    [
+        ("absent.txt", "no such file"),
+        (CASES / "dualtone_garbled.txt", ":4: not a number"),
+        (CASES / "dualtone_truncated.txt", ":5: 5 columns where line 1 has 8"),
+        (CASES / "dualtone_nan.txt", "NaN"),
+    ],
+)
+def test_cli_dual_tone_bad_record(tmp_path, case, message):
+    assert_refused(run_cli(*dual_tone_arguments(case), signoff_dir=tmp_path), message)
+
+
+def test_cli_dual_tone_refusals(tmp_path):
+    # Refuse a one-channel tone record
+    time, source, output = tone_record()
+    write_record(tmp_path / "tone.txt", time, source, output)
+    result = run_cli(*dual_tone_arguments("tone.txt"), signoff_dir=tmp_path)
+    assert_refused(result, "2 vectors, expected 4")
+
+    # Refuse a record that stops before the last window
+    time, channel_a, channel_b = dual_tone_record()
+    short = time < 7e-6
+    columns = [values[short] for values in (*channel_a, *channel_b)]
+    write_record(tmp_path / "short.txt", time[short], *columns)
+    assert_refused(run_cli(*dual_tone_arguments("short.txt"), signoff_dir=tmp_path), "don't fit")
+
+    # Refuse a run without either channel's windows
+    write_record(tmp_path / "dualtone.txt", time, *channel_a, *channel_b)
+    arguments = dual_tone_arguments("dualtone.txt")
+    for channel in ("--window-a", "--window-b"):
+        kept = [argument for argument in arguments if not argument.startswith(channel)]
+        assert_refused(run_cli(*kept, signoff_dir=tmp_path), channel)
 
 
 def test_cli_startup_and_spur(tmp_path):

@@ -16,6 +16,7 @@ The files here are the records of runs that are too long or too broad for CI. Ea
 | top_wiring.txt | `make top-wiring` | sizing/wire_loads.py | 15 s |
 | unit_comparison.txt, unit_comparison.csv | `make unit-comparison` | sizing/unit_compare.py and benches/unitcap.sp | 30 s |
 | fault_model_parameter.txt | `make fault-model-record` | the Makefile target | 15 s |
+| dual_tone_corners.txt | `make dual-tone-corners` | the Makefile target and benches/dualtone.sp | 16.4 min (6 runs, 2 at a time, beside other work) |
 
 ## Crossings
 
@@ -94,6 +95,14 @@ Note that these figures describe the model, whose distortion comes only from its
 ## Wave and enclosed-gate units
 
 `make unit-comparison` draws the Wave and enclosed-gate pair and tail units alone, extracts them with `signoff extract`, and runs benches/unitcap.sp on the extracted units at typical, each with its gate and drain at 0.5 V and its source and bulk at 0 V. The bench reads the gate capacitance from the gate current at 1 MHz with the drain held, and the drain capacitance the same way with the gate held. sizing/unit_compare.py writes the extracted W, L and junctions, the tie ring's outer box and both capacitances into unit_comparison.txt and unit_comparison.csv, and doc/results.py reads the CSV for the datasheet's comparison of the two cores. The target also draws doc/plots/pair_units_layout.png.
+
+## Dual tone at every corner
+
+`make dual-tone-corners` runs benches/dualtone.sp, the bench of the dual_tone row, at the six corners of signoff/illa.toml. Each corner is a `signoff sim` of its own, with its folder and log under build/dual_tone/corners/, and three run at a time. Set `DUAL_TONE_JOBS` to change that. CI holds the row at typical only, because one corner takes about five minutes of CPU.
+
+The bench powers the whole dual with its two gain controls from 0 V through 1 ohm with no inductance, releases reset at 1.5 us and clocks the gain controls at 50 MHz in bursts of ten cycles, one at reset and one at each of channel B's changes (2.4, 3.7 and 5 us). Channel A is strapped to 12 dB and channel B steps from 0 to 6, 12 and 0 dB, each channel with a 1 MHz tone of 0.1 V differential peak at its input. The figure is the worst of two errors against the exact ratio. Channel A's is read over three 1 us windows that each hold one of B's changes, and channel B's over the 1 us that starts 0.25 us after each change.
+
+The record gives each corner's figure, its time points and CPU time from the ngspice log, and signoff's verdict against the row. A miss is written as MISSED and does not stop the target. A run that prints no figure is written as RUN FAILED, and the target then exits non-zero.
 
 ## Plots
 
