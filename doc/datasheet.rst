@@ -393,6 +393,93 @@ The areas are signoff's figures from the extracted cells of the same run.
 
    Drawn OTA (left) and CMFB (right).
 
+Dual amplifier
+--------------
+
+illa_dual holds two complete channels, A and B, each the drawn illa_amp with
+its own bias, OTA, CMFB and network, on one vdd, vss and vcm
+(circuit/illa_dual.spice). A bias for each channel costs about 50 uW and
+keeps the channels apart, since neither channel's bias line carries the
+other's signal or start-up. illa_dual_pga adds two gain controls of the same
+synthesised illa_gainctl on one clk and rst_n (circuit/illa_dual_pga.spice).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Note
+   * - vdd, vss
+     - supply
+     - shared by both channels, 1.08 to 1.32 V
+   * - vcm
+     - input
+     - shared common-mode reference, 0.7 V
+   * - inp_a, inn_a, inp_b, inn_b
+     - input
+     - each channel's sensor inputs, as inp and inn of one channel
+   * - outp_a, outn_a, outp_b, outn_b
+     - output
+     - each channel's outputs, 2 pF each
+   * - sel0_a, sel6_a, sel12_a, sel0_b, sel6_b, sel12_b
+     - input
+     - illa_dual's tap selects, from the gain controls
+   * - gain_a1, gain_a0, gain_b1, gain_b0
+     - input
+     - illa_dual_pga's gain pins, as gain[1:0] of one channel
+   * - clk, rst_n
+     - input
+     - illa_dual_pga, shared by both gain controls
+
+layout/illa_dual.py places two references of the drawn illa_amp cell in the
+same orientation, channel B moved 415.06 um to the right of A, so both see
+the same implant tilt and gradient direction. The 37.5 um strip between them
+holds a continuous substrate tie to vss under a Metal4 spine and three
+cap_cmim plates of 35 um by 153 um (about 24 pF) from vdd to vss. vdd, vss
+and vcm cross both channels as straight TopMetal2 straps, and each channel's
+pins run straight down on Metal5 to the bottom edge, so no wire of one
+channel crosses the other. The cell is 792.6 um by 499.5 um (395,922 um^2,
+2.10 times illa_amp). Its own wiring is 14 fF on each input and select pin,
+under 1 fF on each output and 62 fF on vcm (doc/runs/dual_wiring.txt,
+``make dual-wiring``), and circuit/illa_dual.spice carries it as loads.
+
+.. figure:: plots/illa_dual_layout.png
+
+   The drawn dual illa_dual, channel A on the left, B on the right and the
+   decoupling strip between them.
+
+signoff/illa_dual.toml holds LVS and DRC of the whole dual and runs its rows
+on the flat extracted dual at six corners. Its table is in the results
+above. Each channel's steps and bandwidth are those of one channel within
+0.001 dB and 0.1 MHz. The two channels' gains differ by at most 0.0167 dB
+over 30 mismatch samples at typical and 0.0161 dB at fs_hot_low (gain_match),
+the corner where the transistors add most to the spread of gain0. The dual draws 3.20 mW at typical with both
+gain controls clocked at 50 MHz (dual_power), read at the source through
+1 ohm and 1 nH.
+
+The crosstalk bench drives one channel at 1 MHz at the 12 dB step while the
+other holds 12 dB with its inputs at rest, both fed from one supply source
+through 1 ohm and 1 nH, and reads the quiet channel's differential output
+over the driven one's in both directions. On the extracted dual it reads
+about -229 dB, the simulator's floor: the channels reach each other only
+through vdd, vss and vcm, which each channel sees as common mode, and the
+extracted channels have no mismatch. Magic extracts no substrate resistance,
+so substrate coupling is in no figure, and the crosstalk row is a stretch
+row. The same bench with 40 fF from outp_a to inp_b reads -79.92 to
+-80.00 dB (crosstalk_reference), which shows that the bench sees coupling of
+the size that -80 dB stands for.
+
+The whole dual with its logic runs in signoff/illa.toml as the dualtone
+bench, with the four blocks extracted apart and illa_dual as a level with
+its wiring loads. Channel A holds 12 dB and carries a 1 MHz tone of 0.8 Vppd
+at its output while channel B steps 0, 6, 12 and back to 0 dB, the supply
+rising from 0 V through 1 ohm and the clock running in bursts around reset
+and each of B's changes. A's gain over windows that each hold one of B's tap
+changes stays at 12.037 dB, and the worst error of either channel is
+0.0097 dB at typical (dual_tone). ``make dual-tone-corners`` records the
+bench at every corner (doc/runs/dual_tone_corners.txt): 0.0097 to 0.048 dB,
+with about 9,200 time points and 290 to 340 s of CPU a corner.
+
 Enclosed-gate core
 ------------------
 

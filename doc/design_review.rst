@@ -426,3 +426,65 @@ The extracted enclosed-gate pair drain is 30% larger (32.97 against
 25.28 um^2, doc/runs/unit_comparison.txt), and loop_pm and cm_pm at
 fs_hot_low are 0.07 and 0.5 degrees below the Wave core's in the same run
 (signoff/illa_elt.toml against signoff/illa.toml, extracted).
+
+Second channel
+--------------
+
+The plan for the dual amplifier was read against the drawn single channel
+and its recorded run times, by reading and arithmetic. Its four findings are
+below, each with the run that now covers it. Figures come from the flat
+extracted dual in signoff/illa_dual.toml unless the entry names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 28 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - X1
+     - The isolation rows could not fail. vdd, vss and vcm reach each
+       channel only as common mode, so crosstalk through the shared supply
+       reads about -150 dB, and a wire slip that crosses an output over the
+       other channel's input adds about 0.2 fF, -126 dB. A coupling fault
+       would not be caught.
+     - three rows gate nothing
+     - crosstalk is a stretch row whose text says that substrate coupling is
+       not modelled. The same bench with 40 fF from outp_a to inp_b is the
+       project row crosstalk_reference (-81 to -79 dB), and the dual's
+       planted fault is a label swap that LVS catches.
+     - crosstalk at six corners (-228.6 dB at worst, the simulator's floor,
+       because the extraction has no substrate and the channels do not
+       mismatch); crosstalk_reference -79.92 to -80.00 dB at six corners;
+       dual_outputs_exchanged caught by LVS in the whole ``signoff run``.
+   * - X2
+     - A dual tone run with the clock running throughout, on twice the
+       devices and with a 1 nH supply that rings after every edge, would take
+       30 minutes or more a corner.
+     - blocks CI
+     - The clock runs in bursts around reset and each of channel B's
+       changes, the supply has 1 ohm and no inductance, and the row runs at
+       typical in signoff/illa.toml with the four blocks extracted apart and
+       illa_dual as a level with its wiring loads. Every corner is a recorded
+       make target.
+     - dual_tone at typical (0.0097 dB, 9,159 time points, 311 s of CPU);
+       ``make dual-tone-corners`` (doc/runs/dual_tone_corners.txt, 0.0097
+       to 0.048 dB over six corners, every corner met, with its points and
+       CPU time); the CI time in README.md.
+   * - X3
+     - Power had no row. The dual draws about 3.2 mW at typical against the
+       specification's 3.0 mW, which holds for each channel.
+     - the budget is never checked
+     - dual_power at typical with both gain controls clocked, at most
+       6.0 mW, read at the source through 1 ohm and 1 nH. Each channel keeps
+       its own locked power row.
+     - dual_power, 3.20 mW at typical.
+   * - X4
+     - gain_match at typical alone would hide the corner where the
+       transistors add most to the spread of gain0.
+     - the datasheet figure would be optimistic
+     - 30 fixed-seed samples at typical and at fs_hot_low.
+     - gain_match, worst of 30 samples 0.0167 dB at typical and 0.0161 dB
+       at fs_hot_low.

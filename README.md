@@ -28,6 +28,19 @@ doc/datasheet.rst is the datasheet: pins and levels, gain settings, the gain con
   gain[1:0], clk, rst_n --> illa_gainctl (SystemVerilog, kit cells) --> sel[2:0] to the tap switches
 ```
 
+The dual amplifier illa_dual holds two such channels on one supply:
+
+```
+  vdd, vss, vcm: straight straps across both channels
+     |                                                     |
+  +--+-- channel A: illa_amp ---+  strip  +--+-- channel B: illa_amp ---+
+  |  inp_a, inn_a -> outp_a,    |  tie to |  inp_b, inn_b -> outp_b,    |
+  |  outn_a                     |  vss,   |  outn_b                     |
+  |  sel*_a <- illa_gainctl A   |  24 pF  |  sel*_b <- illa_gainctl B   |
+  +-----------------------------+  decap  +-----------------------------+
+  clk, rst_n shared by both gain controls (illa_dual_pga)
+```
+
 | Block | File | Ports | Contents |
 |---|---|---|---|
 | illa_bias | circuit/illa_bias.spice | vdd vss ibias_ota vbp | Beta multiplier (constant gm, rppd), start-up branch, PMOS current output into the OTA's tail diode |
@@ -37,6 +50,9 @@ doc/datasheet.rst is the datasheet: pins and levels, gain settings, the gain con
 | illa_amp | circuit/illa_amp.spice | vdd vss inp inn outp outn vcm sel0 sel6 sel12 | The four analog blocks connected, with the drawn top cell's wiring as loads |
 | illa_gainctl | rtl/illa_gainctl.sv | clk rst_n gain[1:0] sel[2:0] | Synchroniser, two-cycle stability filter, make-before-break tap change, reset to 0 dB |
 | illa_pga | circuit/illa_pga.spice | vdd vss inp inn outp outn vcm clk rst_n gain1 gain0 | illa_amp with the gain control synthesised to sg13g2 standard cells |
+| illa_ota, illa_cmfb (enclosed-gate core) | circuit/illa_ota_elt.spice, circuit/illa_cmfb_elt.spice | as illa_ota and illa_cmfb | The same blocks with every Wave unit replaced by an enclosed-gate unit of the same W and L |
+| illa_dual | circuit/illa_dual.spice | vdd vss vcm inp_a inn_a outp_a outn_a sel0_a sel6_a sel12_a inp_b inn_b outp_b outn_b sel0_b sel6_b sel12_b | Two illa_amp channels, cap_cmim decoupling between them, the drawn dual's wiring as loads |
+| illa_dual_pga | circuit/illa_dual_pga.spice | vdd vss vcm clk rst_n inp_a inn_a outp_a outn_a gain_a1 gain_a0 inp_b inn_b outp_b outn_b gain_b1 gain_b0 | illa_dual with two gain controls on one clock and reset |
 
 | Pin | Level | Note |
 |---|---|---|
