@@ -60,9 +60,21 @@ test: deps all logic-check
 # every configuration in signoff/, drawn blocks first
 CONFIGS = signoff/illa_core.toml signoff/illa_core_elt.toml signoff/illa_blocks.toml signoff/illa_top.toml \
           signoff/illa_dual.toml signoff/illa.toml signoff/illa_elt.toml
+SIGNOFF_LOGS = build/signoff_logs
 
+# Run the configurations side by side, since each leaves cores idle while its longest runs finish,
+# then print each one's output in order. Every configuration has its own folder under build/signoff.
 signoff: deps all layout
-	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+	rm -rf $(SIGNOFF_LOGS) && mkdir -p $(SIGNOFF_LOGS)
+	for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  { signoff run $$config > $(SIGNOFF_LOGS)/$$name.log 2>&1; echo $$? > $(SIGNOFF_LOGS)/$$name.status; } & \
+	done; wait
+	status=0; for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  cat $(SIGNOFF_LOGS)/$$name.log; \
+	  [ "$$(cat $(SIGNOFF_LOGS)/$$name.status 2>/dev/null)" = 0 ] || status=1; \
+	done; exit $$status
 
 clean:
 	rm -rf build

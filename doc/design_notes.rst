@@ -808,3 +808,21 @@ Fix
    6.25 us, about 9,200 time points and 5 minutes of CPU at typical
    (doc/runs/dual_tone_corners.txt). The KLU solver saved only 7%, so the
    deck keeps the default one.
+
+Dual straps at fixed heights
+----------------------------
+
+Symptom
+   In a whole run, the planted fault wave_apothems_on_radii was counted as
+   not caught, because its build stopped in layout/illa_dual.py with "no vcm
+   metal at (-27.0, 405.71) in the channel".
+
+Cause
+   The fault draws every Wave unit about 6% wide, so the OTA and CMFB grow
+   and every net above them moves up. The dual's vdd, vss and vcm straps
+   stood at fixed heights taken from the unfaulted channel.
+
+Fix
+   Each strap's height is taken from the channel as drawn: vcm along the
+   CMFB's vcm port, vss and vdd 1 um below the top of their risers into the
+   bias. Every planted fault's ``make layout`` now builds the dual.

@@ -25,9 +25,11 @@ WIRE = illa_amp.RISER
 RUN_ON = ("outp", "outn")
 LANDINGS = {"inn": -17.0, "sel0": None, "sel12": None, "sel6": None, "inp": 17.0}
 
-# Straps on TopMetal2 across both channels: net, centre y, width, and the x where each lands on its
-# channel's metal. vss and vdd land on the risers into the bias, vcm on the CMFB's port.
-STRAPS = (("vcm", 405.71, 2.0, -27.0), ("vss", 478.9, 4.0, -15.0), ("vdd", 485.0, 4.0, 15.0))
+# Straps on TopMetal2 across both channels: net, width, and the x where each lands on its channel's
+# metal. vcm runs along the CMFB's vcm port, vss and vdd 1 um below the top of their risers into the
+# bias, so the straps follow the channel when a block grows.
+STRAPS = (("vcm", 2.0, -27.0), ("vss", 4.0, -15.0), ("vdd", 4.0, 15.0))
+STRAP_BELOW_RISER_TOP = 1.0
 
 # The strip: a spine on Metal4 each side (vss right over the tie, vdd left), the plates stacked between
 SPINE = 16.75
@@ -70,6 +72,19 @@ def metal_at(metal, net, x, y):
     if not found:
         raise ValueError(f"no {net} metal at ({x}, {y}) in the channel")
     return max(found, key=lambda one: layers.index(one.layer))
+
+
+def strap_height(ports, metal, net, x):
+    """Centre y of a strap: along the net's port where the port is the CMFB's vcm, else below the top of the
+    net's Metal5 riser at x."""
+    if net == "vcm":
+        box = ports[net].box
+        return snap((box[1] + box[3]) / 2)
+    risers = [one for one in metal if one.net == net and one.layer == "M5" and one.box[0] <= x <= one.box[2]
+              and one.box[3] - one.box[1] > 10]
+    if not risers:
+        raise ValueError(f"no {net} riser at x = {x} in the channel")
+    return snap(max(one.box[3] for one in risers) - STRAP_BELOW_RISER_TOP)
 
 
 def translation(cell, name="illa_amp"):
@@ -173,7 +188,9 @@ def build(gds, out, schematic=SCHEMATIC):
             top.label(nets[name][pin], Port(pin, "M5", (x, bottom, x, bottom)))
 
     # Straps across both channels, landing on each channel's own metal
-    for net, y, width, x in STRAPS:
+    strap = {}
+    for net, width, x in STRAPS:
+        y = strap[net] = strap_height(ports, metal, net, x)
         top.rect("TM2", (left, y - width / 2, right, y + width / 2), net)
         for name, dx in offsets.items():
             found = metal_at(metal, net, x, y)
@@ -182,7 +199,6 @@ def build(gds, out, schematic=SCHEMATIC):
 
     # Strip between the channels, joined to the vss and vdd straps
     blocks, cells, low = strip(top, caps, bottom, y1)
-    strap = {net: y for net, y, _, _ in STRAPS}
     for net, x in (("vss", SPINE), ("vdd", -SPINE)):
         top.rect("M4", (x - SPINE_WIDTH / 2, low, x + SPINE_WIDTH / 2, strap[net] + PAD / 2), net)
         top.rise(x, strap[net], "M4", "TM2", net)
