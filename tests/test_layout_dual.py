@@ -2,14 +2,12 @@
 
 import math
 import re
-import subprocess
-import sys
 from pathlib import Path
 
 import gdstk
 import pytest
 
-from layout import gatf, illa_amp, illa_dual, netlist, toplevel
+from layout import gatf, illa_dual, netlist, toplevel
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).resolve().parent / "cases"
@@ -17,12 +15,8 @@ SUPPLIES = ("vdd", "vss")
 
 
 @pytest.fixture(scope="module")
-def dual(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("dual")
-    for block in illa_amp.NETS:
-        subprocess.run([sys.executable, str(ROOT / f"layout/{block}.py"), "--out", str(folder / f"{block}.gds")],
-                       cwd=ROOT, check=True)
-    illa_amp.build(folder, folder / "illa_amp.gds")
+def dual(drawn_amplifier):
+    folder, _ = drawn_amplifier
     drawn, channel = illa_dual.build(folder, folder / "illa_dual.gds")
     return folder, drawn, channel
 

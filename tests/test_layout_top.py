@@ -1,25 +1,19 @@
 """Drawn top cell: Gat.f only on Wave gates, symmetric risers, and its wiring within budget"""
 
 import re
-import subprocess
-import sys
 from pathlib import Path
 
 import pytest
 
-from layout import gatf, illa_amp, netlist
+from layout import gatf, netlist
 
 ROOT = Path(__file__).resolve().parents[1]
 BUDGET_FF = {"in_p": 50, "in_n": 50, "outp": 200, "outn": 200}
 
 
 @pytest.fixture(scope="module")
-def top(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("top")
-    for block in illa_amp.NETS:
-        subprocess.run([sys.executable, str(ROOT / f"layout/{block}.py"), "--out", str(folder / f"{block}.gds")],
-                       cwd=ROOT, check=True)
-    drawn, placed = illa_amp.build(folder, folder / "illa_amp.gds")
+def top(drawn_amplifier):
+    folder, (drawn, placed) = drawn_amplifier
     return folder, drawn, placed
 
 
