@@ -261,8 +261,8 @@ tone, and less closely elsewhere. Its 12 dB bandwidth lies 6 to 16% above
 the transistors' at every corner (the model bench prints both), because the
 two-pole fit leaves out the OTA's higher poles and its zero. At 0.8 Vppd,
 1 MHz and the 12 dB step its THD lies within 0.9 dB of the transistors' at
-every corner (the model_thd row above, extracted blocks): it gives -86.3
-against -85.9 dB at typical and -70.0 against -69.1 dB at slow_hot. It is
+every corner (the model_thd row above, extracted blocks): it gives -86.1
+against -85.9 dB at typical and -69.9 against -69.1 dB at slow_hot. It is
 slightly optimistic at the hot, low-supply corners, because it leaves out
 most of the transistors' fifth harmonic, which is about -80 dBc there. The
 distortion is fitted from tones between 0.3 and 2 MHz, so treat the

@@ -770,8 +770,8 @@ Fix
    output-stage cubic after it beside the static one, and the model bench
    fits all three from open-loop tones at 0.3, 1 and 2 MHz under the 12 dB
    loading, with the model's own swing limiter counted in (left out, it put
-   slow_cold 3.4 dB pessimistic). model_thd is now 0.08 to 0.90 dB over the
-   six corners.
+   slow_cold 3.4 dB pessimistic). model_thd is now 0.09 to 0.86 dB over the
+   six corners in the whole run.
 
 Wide substrate tie strip in the dual's strip
 --------------------------------------------

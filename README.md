@@ -79,9 +79,13 @@ layout/illa_amp.py stacks the four drawn blocks on one axis in the top cell illa
 
 ![Drawn amplifier illa_amp: network, OTA, CMFB and bias from the bottom](doc/plots/illa_amp_layout.png)
 
+layout/illa_dual.py places two references of the drawn illa_amp cell in the same orientation, channel B moved 415.06 um to the right of A, with a 37.5 um strip between them that holds a continuous substrate tie to vss and three cap_cmim plates (about 24 pF) from vdd to vss. vdd, vss and vcm cross both channels as straight TopMetal2 straps, at heights taken from the channel as drawn, and every pin of each channel runs straight down on Metal5 to the bottom edge, so no wire of one channel crosses the other. The dual's own wiring is 14 fF on each input and select pin, under 1 fF on each output and 62 fF on vcm (doc/runs/dual_wiring.txt, `make dual-wiring`), and circuit/illa_dual.spice carries it as loads.
+
+![Drawn dual illa_dual: channel A, the decoupling strip and channel B](doc/plots/illa_dual_layout.png)
+
 ## Results
 
-The table is the spec/table.md of the `signoff run signoff/illa.toml` that `make signoff` makes, from the clean-clone CI run of this revision, at six corners: typical, slow_cold, slow_hot, fast_hot, fast_cold and fs_hot_low (fs, 1.08 V, 85 C, bcs passives). Every row is met. illa_bias, illa_ota, illa_cmfb and illa_network are all simulated from their extracted layouts, and the top cell's wiring is in circuit/illa_amp.spice as loads taken from its extraction. The two whole-circuit rows (tone, power) also hold the gain control as the transistors of its kit cells, taken from the kit's SPICE, which is why signoff labels them "on the schematic". The model row compares the Verilog-A model with those transistors, the two logic rows come from the RTL, and the slack and violation rows from the routed gain control. doc/datasheet.rst gives every row at every corner.
+The table is the spec/table.md of the `signoff run signoff/illa.toml` that `make signoff` makes, from the clean-clone CI run of this revision, at six corners: typical, slow_cold, slow_hot, fast_hot, fast_cold and fs_hot_low (fs, 1.08 V, 85 C, bcs passives). Every row is met. illa_bias, illa_ota, illa_cmfb and illa_network are all simulated from their extracted layouts, and the top cell's wiring is in circuit/illa_amp.spice as loads taken from its extraction. The whole-circuit rows (tone, power, and dual_tone on the dual) also hold the gain control as the transistors of its kit cells, taken from the kit's SPICE, which is why signoff labels them "on the schematic". The two model rows compare the Verilog-A model with those transistors, the two logic rows come from the RTL, and the slack and violation rows from the routed gain control. doc/datasheet.rst gives every row at every corner.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -109,6 +113,8 @@ The table is the spec/table.md of the `signoff run signoff/illa.toml` that `make
 | Largest distance of the output common mode from vcm over the three steps | at most 10 | 1.6731 | mV | fast_cold | 0.96557 | 1.6731 | met |
 | Input-referred noise at 1 MHz, 12 dB step, source resistance included, every corner | at most 20 | 19.078 | nV/rtHz | slow_hot | 13.429 | 19.078 | met |
 | Open-loop DC gain of the OTA under the feedback string and 2 pF | at least 62 | 64.59 | dB | slow_hot | 64.59 | 68.063 | met |
+| Difference between the Verilog-A model's THD and the transistors' at 0.8 Vppd output and 1 MHz, 12 dB step | at most 2 | 0.861 | dB | slow_hot | 0.09 | 0.861 | met |
+| Worst gain error of channel A at 12 dB over windows that each hold one of channel B's tap changes, and of channel B after each of its steps, whole dual with its logic | at most 0.15 | 0.0096829 | dB | typical | 0.0096829 | 0.0096829 | met on the schematic |
 
 The main rows at each corner, from the values.csv of the same run:
 
@@ -123,6 +129,7 @@ The main rows at each corner, from the values.csv of the same run:
 | THD, 12 dB (dBc) | -85.9 | -80.4 | -69.1 | -88.5 | -94.2 | -69.2 |
 | Output CM error (mV) | 1.20 | 1.15 | 0.97 | 1.53 | 1.67 | 1.24 |
 | Model error (dB) | 0.0019 | 0.0024 | 0.0024 | 0.0015 | 0.0015 | 0.0023 |
+| Model THD error (dB) | 0.20 | 0.33 | 0.86 | 0.09 | 0.28 | 0.76 |
 
 The whole drawn amplifier (`signoff run signoff/illa_top.toml`) matches circuit/illa_amp.spice with its four blocks in LVS, is clean in DRC except the Gat.f items of its Wave gates, and holds these rows on the netlist extracted from its top cell, wiring included. Its area is 188,590 um^2 (377.6 um by 499.5 um). The differential and common-mode loops can't be opened in a flat extracted cell, so their stability is shown by the peaking of the closed loop:
 
@@ -142,11 +149,30 @@ The bias and the network alone (`signoff run signoff/illa_blocks.toml`) match th
 | Bias current (uA), window 12 to 32 | 20.37 | 12.43 | 20.52 | 31.08 | 19.41 | 27.41 |
 | 12 dB string ratio (dB), window 11.925 to 12.165 | 12.047 | 12.078 | 12.085 | 12.011 | 12.002 | 12.011 |
 
-The illa_core, illa_core_elt and illa_top runs end in SIGNOFF OPEN, because the kit's extra DRC rule Gat.f flags every bent gate on Activ, which every Wave unit and every enclosed-gate ring is. Those items stand in signoff/pending with a 'tool:' reason, and tests/test_layout_blocks.py and tests/test_layout_top.py check that every Gat.f marker lies on a unit gate. The pending list also names the part that the specification leaves for later work and that is not built yet, the second channel.
+The amplifier with the enclosed-gate core (`signoff run signoff/illa_elt.toml`) meets every row of the table above at every corner and ends in SIGNOFF PASS, with the enclosed-gate OTA and CMFB, the bias and the network simulated from their extracted layouts. The enclosed-gate core alone (`signoff run signoff/illa_core_elt.toml`) matches its schematics in LVS, is clean in DRC except the Gat.f items of its gate rings, and holds core_cm_pm. doc/datasheet.rst sets the two cores side by side, and every figure there names its run.
+
+The dual amplifier (`signoff run signoff/illa_dual.toml`) matches circuit/illa_dual.spice with illa_amp and its blocks in LVS, is clean in DRC except the Gat.f items of its 90 Wave gates, and holds these rows on its flat extracted netlist at six corners, gain_match over 30 mismatch samples at typical and at fs_hot_low. Its area is 395,922 um^2 (792.6 um by 499.5 um, 2.10 times illa_amp). The crosstalk row is a stretch row, because Magic extracts no substrate resistance, so substrate coupling is in no figure:
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Gain of channel A's 0 dB step at 100 kHz | at least -0.15, at most 0.15 | 0.01658 | dB | slow_hot | -0.016058 | 0.01658 | met |
+| Gain of channel B's 0 dB step at 100 kHz | at least -0.15, at most 0.15 | 0.01658 | dB | slow_hot | -0.016058 | 0.01658 | met |
+| Gain of channel A's 6 dB step at 100 kHz | at least 5.871, at most 6.15 | 6.0355 | dB | slow_hot | 5.9862 | 6.0355 | met |
+| Gain of channel B's 6 dB step at 100 kHz | at least 5.871, at most 6.15 | 6.0355 | dB | slow_hot | 5.9862 | 6.0355 | met |
+| Gain of channel A's 12 dB step at 100 kHz | at least 11.892, at most 12.15 | 12.059 | dB | slow_hot | 11.984 | 12.059 | met |
+| Gain of channel B's 12 dB step at 100 kHz | at least 11.892, at most 12.15 | 12.059 | dB | slow_hot | 11.984 | 12.059 | met |
+| Largest difference between the two channels' gains over the three steps at 100 kHz, worst of 30 mismatch samples | at most 0.05 | 0.016694 | dB | typical sample 13 | 0.002585 | 0.016694 | met |
+| -3 dB bandwidth of channel A's 12 dB step | at least 10 | 15.164 | MHz | slow_hot | 15.164 | 26.813 | met |
+| -3 dB bandwidth of channel B's 12 dB step | at least 10 | 15.164 | MHz | slow_hot | 15.164 | 26.813 | met |
+| Quiet channel's differential output over the driven channel's at 1 MHz, both at 12 dB, the worse direction; substrate coupling is not modelled, since the extraction holds no substrate resistance | at most -80 | -228.61 | dB | slow_hot | -230.41 | -228.61 | met (stretch) |
+| The crosstalk bench with 40 fF from outp_a to inp_b, channel A driven, which shows that the bench sees the coupling that -80 dB stands for | at least -81, at most -79 | -79.924 | dB | slow_hot | -80.002 | -79.924 | met |
+| Supply power of the dual with both gain controls clocked at 50 MHz; the specification's 3.0 mW holds for each channel | at most 6 | 3.2 | mW | typical | 3.2 | 3.2 | met |
+
+The illa_core, illa_core_elt, illa_top and illa_dual runs end in SIGNOFF OPEN, because the kit's extra DRC rule Gat.f flags every bent gate on Activ, which every Wave unit and every enclosed-gate ring is. Those items stand in signoff/pending with a 'tool:' reason, and tests/test_layout_blocks.py, tests/test_layout_top.py and tests/test_layout_dual.py check that every Gat.f marker lies on a unit gate. Nothing else is pending.
 
 ## Model
 
-model/illa_amp.va is a Verilog-A model of the whole amplifier with the ports of illa_amp, compiled by OpenVAF. It holds the two tapped strings, the tap switches driven by analog select inputs, a two-pole OTA with finite DC gain and a cubic static error, the output common mode, the swing limits and the input noise density. The `model` bench (benches/model_bench.py, fit in model/fit.py) fits its parameters at each corner from simulations of the blocks at that corner, then runs the transistors and the model in the same testbench and prints model_error_db, the largest difference of the three step gains at 100 kHz. The model carries the long-spectrum runs (`make model-spectrum`), whose results are in doc/runs/model_spectrum.txt and in the datasheet.
+model/illa_amp.va is a Verilog-A model of the whole amplifier with the ports of illa_amp, compiled by OpenVAF. It holds the two tapped strings, the tap switches driven by analog select inputs, a two-pole OTA with finite DC gain and three cubics (a static one, the input pair's before the dominant pole and the output stage's after it), the output common mode, the swing limits and the input noise density. The `model` bench (benches/model_bench.py, fit in model/fit.py) fits its parameters at each corner from simulations of the blocks at that corner, then runs the transistors and the model in the same testbenches and prints model_error_db, the largest difference of the three step gains at 100 kHz, and model_thd_error_db, the difference of their THD at 0.8 Vppd, 1 MHz and the 12 dB step (0.09 to 0.86 dB over the corners). The cubics are fitted from open-loop tones of the OTA at 0.3, 1 and 2 MHz under the 12 dB loading. The model carries the long-spectrum runs (`make model-spectrum`), whose results are in doc/runs/model_spectrum.txt and in the datasheet.
 
 ## Gain control
 
@@ -166,10 +192,11 @@ Each fault is a patch under tests/faults/ that signoff applies to a copy of the 
 | make_before_break_dropped | the new tap replaces the old one at the same clock edge, with no overlap cycle | logic_bench in signoff/illa.toml |
 | network_trims_at_unit | every stripe of string N drawn from the unit stripe, so its four trims come out 21 um long | ratio12 in signoff/illa_blocks.toml |
 | elt_unit_untrimmed | every enclosed-gate unit drawn at the inner apothem that the mean edge length gives instead of its trimmed one, about 3% wide | LVS in signoff/illa_core_elt.toml |
+| dual_outputs_exchanged | channel B's two output labels exchanged at the dual's edge | LVS in signoff/illa_dual.toml |
 
 ## Recorded runs
 
-Runs outside CI are recorded in doc/runs/: the crossings of the specification's ranges (`make crossings`, and `make crossings-elt` with the enclosed-gate core), the gain mismatch at the worst corner (`make gain-mismatch`), the output common mode over mismatch (`make outcm-mismatch`), the open-loop distortion of the OTA (`make open-loop-hd3`), the spectra and gain of the fitted model (`make model-spectrum`), the input noise density before and after the noise work (`make noise-density`), the noise contributions by device (`make noise-contributions`), the top-level wiring (`make top-wiring`), the Wave and enclosed-gate units side by side (`make unit-comparison`) and the model's fitted string under the planted segment fault (`make fault-model-record`). `make plots` draws the datasheet plots in doc/plots/ from those records, and `make datasheet-tables` writes the datasheet's tables from the last `make signoff`.
+Runs outside CI are recorded in doc/runs/: the crossings of the specification's ranges (`make crossings`, and `make crossings-elt` with the enclosed-gate core), the gain mismatch at the worst corner (`make gain-mismatch`), the output common mode over mismatch (`make outcm-mismatch`), the open-loop distortion of the OTA (`make open-loop-hd3`), the spectra and gain of the fitted model (`make model-spectrum`), the input noise density before and after the noise work (`make noise-density`), the noise contributions by device (`make noise-contributions`), the top-level wiring (`make top-wiring`), the Wave and enclosed-gate units side by side (`make unit-comparison`), the dual's own wiring (`make dual-wiring`), the whole dual with its logic at every corner (`make dual-tone-corners`) and the model's fitted string under the planted segment fault (`make fault-model-record`). `make plots` draws the datasheet plots in doc/plots/ from those records, and `make datasheet-tables` writes the datasheet's tables from the last `make signoff`.
 
 ## Set-up
 
@@ -177,27 +204,28 @@ You need the tools of this machine on PATH (ngspice 45 with d_cosim, Yosys with 
 
 ```
 make signoff    # synthesise the logic, compile the model, build the gm/ID tables, draw the
-                # four blocks, the top cell and the enclosed-gate core, then signoff run on
-                # signoff/illa_core.toml, signoff/illa_core_elt.toml, signoff/illa_blocks.toml,
-                # signoff/illa_top.toml, signoff/illa.toml and signoff/illa_elt.toml
+                # four blocks, the top cell, the enclosed-gate core and the dual, then signoff
+                # run on signoff/illa_core.toml, signoff/illa_core_elt.toml,
+                # signoff/illa_blocks.toml, signoff/illa_top.toml, signoff/illa_dual.toml,
+                # signoff/illa.toml and signoff/illa_elt.toml
 make test       # the same build, the RTL self-check in Icarus, then pytest
 ```
 
 The last line that `signoff run` prints is its verdict. Only SIGNOFF PASS is a sign-off. SIGNOFF OPEN means that every failure stands in signoff/pending, and SIGNOFF FAIL or SIGNOFF ERROR means that something is broken. `.ci/run` runs both commands and prints signoff/pending. `make signoff` prints the verdict of every configuration and fails if any ends in SIGNOFF FAIL or ERROR.
 
-To run one bench at one corner while you work, use `signoff sim signoff/illa.toml BENCH --corner typical`. The whole `.ci/run` took 13.9 minutes on 8 cores in a clean clone with an empty HOME, most of it in the specification rows of signoff/illa.toml.
+To run one bench at one corner while you work, use `signoff sim signoff/illa.toml BENCH --corner typical`. `make signoff` runs the seven configurations side by side and then prints each one's output in order. The whole `.ci/run` took 29.8 minutes on 8 cores in a clean clone with an empty HOME, with two other simulations running beside it. Most of that is the specification rows of signoff/illa.toml and signoff/illa_elt.toml, whose tone bench takes about 5 minutes of CPU a corner.
 
 ## Files
 
 | Path | Contents |
 |---|---|
 | circuit/ | the analog blocks and levels, hand-written SPICE |
-| layout/ | the gdstk scripts of the drawn OTA, CMFB, bias, network and top cell, the Wave unit, the enclosed-gate unit and its trim (elt.py), placement and routing, the Gat.f check and the layout pictures |
+| layout/ | the gdstk scripts of the drawn OTA, CMFB, bias, network and top cell, the Wave unit, the enclosed-gate unit and its trim (elt.py), the dual (illa_dual.py) with the top-level helpers it shares with illa_amp (toplevel.py), placement and routing, the Gat.f check and the layout pictures |
 | rtl/ | the gain control, its Yosys script and the netlister that turns the mapped cells into a SPICE subcircuit |
 | sizing/ | gm/ID tables from ngspice sweeps (gmid.py), Wave geometry (wave.py), tap centring (taps.py) and the recorded runs (crossings.py, gain_mismatch.py, noise_density.py, noise_contrib.py, wire_loads.py, unit_compare.py) |
 | benches/ | one ngspice deck a specification row, shared includes, measure.py for the transient figures, the model bench (model_bench.py) and the logic bench (logic.py with its stimulus, checker, d_cosim wrapper and reset test) |
 | model/ | the Verilog-A model (illa_amp.va), its parameter fit (fit.py) and the long-spectrum generator (spectrum.py) |
 | flow/ | the OpenROAD flow script of the gain control, its configuration, constraints, timing script and report reader |
-| signoff/ | illa.toml, illa_core.toml, illa_blocks.toml and illa_top.toml, the enclosed-gate core's illa_elt.toml and illa_core_elt.toml, the rows and benches that both amplifier configurations include (illa_rows.toml), the locked copies illa.limits.toml and illa_core.limits.toml, and pending |
+| signoff/ | illa.toml, illa_core.toml, illa_blocks.toml and illa_top.toml, the dual's illa_dual.toml, the enclosed-gate core's illa_elt.toml and illa_core_elt.toml, the rows and benches that both amplifier configurations include (illa_rows.toml), the locked copies illa.limits.toml and illa_core.limits.toml, and pending |
 | tests/ | pytest tests, the RTL self-check, test inputs in tests/cases/, and the planted faults in tests/faults/ |
-| doc/ | datasheet.rst with its generated datasheet_results.rst (doc/results.py), design_review.rst, design_notes.rst, runs/ (recorded runs), plots/gmid.png (sizing/gmid.py), plots/illa_core_layout.png, illa_core_elt_layout.png and pair_units_layout.png (layout/png.py), and plots/gain_vs_frequency.png, thd_vs_amplitude.png and noise_density.png (doc/plots.py) |
+| doc/ | datasheet.rst with its generated datasheet_results.rst (doc/results.py), design_review.rst, design_notes.rst, runs/ (recorded runs), plots/gmid.png (sizing/gmid.py), plots/illa_core_layout.png, illa_core_elt_layout.png, illa_dual_layout.png and pair_units_layout.png (layout/png.py), and plots/gain_vs_frequency.png, thd_vs_amplitude.png and noise_density.png (doc/plots.py) |
