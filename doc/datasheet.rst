@@ -200,8 +200,11 @@ simulates the bias, the OTA, the CMFB and the network from their extracted
 layouts, with the top cell's wiring as estimated loads taken from its
 extraction, and the whole-circuit rows (tone, power) also hold the gain
 control as the transistors of its kit cells. The rows of
-signoff/illa_top.toml run on the whole amplifier extracted from its top cell. The model row
-compares the Verilog-A model with those transistors. The logic rows come from
+signoff/illa_top.toml run on the whole amplifier extracted from its top cell,
+those of signoff/illa_elt.toml on the enclosed-gate OTA and CMFB with the
+same bias and network, and those of signoff/illa_dual.toml on the whole dual
+extracted flat. The model rows compare the Verilog-A model with the
+transistors. The logic rows come from
 the RTL, and the slack and violation rows from the routed gain control. The
 Netlist column names the source of each row. The tables are written by
 doc/results.py from that run's spec/values.csv files and model cards (``make
