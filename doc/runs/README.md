@@ -14,6 +14,7 @@ The files here are the records of runs that are too long or too broad for CI. Ea
 | noise_density_before.txt | the same target on revision e78fc48, before the noise work | sizing/noise_density.py | kept as it was written |
 | noise_contributions.txt | `make noise-contributions` | sizing/noise_contrib.py and benches/noise_contrib.sp | 10 s |
 | top_wiring.txt | `make top-wiring` | sizing/wire_loads.py | 15 s |
+| dual_wiring.txt | `make dual-wiring` | sizing/wire_loads.py with `--level illa_dual` | 12 s |
 | unit_comparison.txt, unit_comparison.csv | `make unit-comparison` | sizing/unit_compare.py and benches/unitcap.sp | 30 s |
 | fault_model_parameter.txt | `make fault-model-record` | the Makefile target | 15 s |
 | dual_tone_corners.txt | `make dual-tone-corners` | the Makefile target and benches/dualtone.sp | 16.4 min (6 runs, 2 at a time, beside other work) |
@@ -91,6 +92,10 @@ Note that these figures describe the model, whose distortion comes only from its
 ## Top-level wiring
 
 `make top-wiring` extracts the top cell illa_amp and each block alone with `signoff extract`, and sizing/wire_loads.py takes, for each net between blocks, the capacitance that the whole cell's extraction puts on it less what the blocks' own extractions put on their ports. circuit/illa_amp.spice carries those figures, rounded up to 0.5 fF, as cparasitic loads, and benches/illa_open.spi carries the same loads for the loop benches. tests/test_layout_top.py checks that the loads cover the record and that the record keeps within the budgets of 50 fF on each OTA input and 200 fF on each output.
+
+## Wiring of the dual
+
+`make dual-wiring` extracts the dual illa_dual and the single channel illa_amp with `signoff extract`, and sizing/wire_loads.py takes, for each of the dual's pins, straps and strip nets, the capacitance that the dual's flat extraction puts on it less what the channel's own extraction puts on the same port of each channel. circuit/illa_dual.spice carries those figures, rounded up to 0.5 fF, as cparasitic loads, except on vdd and vss, whose wiring lies across the 24 pF of decoupling.
 
 ## Wave and enclosed-gate units
 
