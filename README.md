@@ -213,7 +213,7 @@ make test       # the same build, the RTL self-check in Icarus, then pytest
 
 The last line that `signoff run` prints is its verdict. Only SIGNOFF PASS is a sign-off. SIGNOFF OPEN means that every failure stands in signoff/pending, and SIGNOFF FAIL or SIGNOFF ERROR means that something is broken. `.ci/run` runs both commands and prints signoff/pending. `make signoff` prints the verdict of every configuration and fails if any ends in SIGNOFF FAIL or ERROR.
 
-To run one bench at one corner while you work, use `signoff sim signoff/illa.toml BENCH --corner typical`. `make signoff` runs the seven configurations side by side and then prints each one's output in order. The whole `.ci/run` took 29.8 minutes on 8 cores in a clean clone with an empty HOME, with two other simulations running beside it. Most of that is the specification rows of signoff/illa.toml and signoff/illa_elt.toml, whose tone bench takes about 5 minutes of CPU a corner.
+To run one bench at one corner while you work, use `signoff sim signoff/illa.toml BENCH --corner typical`. `make signoff` runs the seven configurations side by side and then prints each one's output in order. The whole `.ci/run` of this revision took 36.0 minutes on 8 cores in a clean clone with an empty HOME, with two to four other simulations running beside it, and 29.8 minutes in the run before it with two. Both are over the 30 minutes aimed at once the machine is shared, so a quiet machine is needed to stay within it. Most of that is the specification rows of signoff/illa.toml and signoff/illa_elt.toml, whose tone bench takes about 5 minutes of CPU a corner.
 
 ## Files
 
