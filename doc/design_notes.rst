@@ -826,3 +826,20 @@ Fix
    Each strap's height is taken from the channel as drawn: vcm along the
    CMFB's vcm port, vss and vdd 1 um below the top of their risers into the
    bias. Every planted fault's ``make layout`` now builds the dual.
+
+Reference coupling that followed the capacitor corner
+-----------------------------------------------------
+
+Symptom
+   A 40 fF coupling from outp_a to inp_b drawn with the kit's cparasitic
+   would move crosstalk_reference by about 0.9 dB between the bcs and wcs
+   corners, close to the row's 1 dB window.
+
+Cause
+   The kit scales cparasitic by cap_cpara, 0.9 or 1.1 at the bcs and wcs
+   corners.
+
+Fix
+   benches/crosstalk.sp draws the reference as a plain 40 fF capacitor, with
+   a comment that gives the reason. The row reads -79.92 to -80.00 dB over
+   the six corners.
