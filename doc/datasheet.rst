@@ -241,8 +241,11 @@ taps.
      - typical, clock held low
      - 0.036 uA (at most 0.2 uA)
    * - Supply current in pd, every corner
-     - clock running at 50 MHz
+     - clock running at 50 MHz, gain control as the synthesised netlist
      - 0.0048 to 0.78 uA (at most 20 uA)
+   * - Supply current in pd, every corner, macro illa_pga
+     - clock running at 50 MHz, routed gain control with the flow's buffers
+     - 0.0006 to 0.91 uA, 0.907 uA at fast_hot (at most 20 uA)
    * - Output common mode in pd
      - every corner, sensor at 0.7 V
      - 0.690 to 0.700 V (0.6 to 0.8 V)
@@ -255,14 +258,19 @@ taps.
 
 The figures come from the pd, wake and startup_pd benches of ``signoff run
 signoff/illa.toml`` (four blocks extracted, gain control as kit cells) and
-from ``make wake-corners`` (doc/runs/wake_corners.txt). The pd bench starts
-in operation, enters pd with the clock running, holds the clock low, and
-averages the supply current over 20 clock cycles of the transient in each
-state. It never takes the current from an operating point, which leaves the
-gain control's latches in an arbitrary state. The wake bench releases pd
-with the pins at 12 dB and a 1 MHz tone at 0.8 Vppd out, and the wake time
-is the start of the first 1 us window, stepped by 0.25 us, after which no
-window's gain leaves 20log4 by more than 0.15 dB.
+from ``make wake-corners`` (doc/runs/wake_corners.txt), except the macro's
+row, which comes from the flat extracted illa_pga in the clean-clone run of
+commit d68ceee (see Integration). The flow adds 15 cells to the gain control
+(clock-tree, hold, input and output buffers, a placement buffer and a clock
+load inverter), whose leakage makes the macro's figure the one to budget at
+the hot corner. The pd bench starts in operation, enters pd with the clock
+running, holds the clock low, and averages the supply current over 20 clock
+cycles of the transient in each state. It never takes the current from an
+operating point, which leaves the gain control's latches in an arbitrary
+state. The wake bench releases pd with the pins at 12 dB and a 1 MHz tone at
+0.8 Vppd out, and the wake time is the start of the first 1 us window,
+stepped by 0.25 us, after which no window's gain leaves 20log4 by more than
+0.15 dB.
 
 .. list-table::
    :header-rows: 1

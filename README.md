@@ -188,7 +188,7 @@ The macro illa_pga is the drawn amplifier with its routed gain control in one ce
 | Supply current in power-down with the clock running at 50 MHz, flat extracted macro with its logic | at most 1 | 0.03658 | uA | typical | 0.03658 | 0.03658 | met |
 | Supply current in power-down with the clock running at 50 MHz, flat extracted macro, every corner | at most 20 | 0.90744 | uA | fast_hot | 0.00059339 | 0.90744 | met |
 
-The illa_core, illa_core_elt, illa_top and illa_dual runs end in SIGNOFF OPEN, because the kit's extra DRC rule Gat.f flags every bent gate on Activ, which every Wave unit and every enclosed-gate ring is. Those items stand in signoff/pending with a 'tool:' reason, and tests/test_layout_blocks.py, tests/test_layout_top.py and tests/test_layout_dual.py check that every Gat.f marker lies on a unit gate. The only other pending item is the bias's area goal.
+The illa_core, illa_core_elt, illa_top and illa_dual runs end in SIGNOFF OPEN, because the kit's extra DRC rule Gat.f flags every bent gate on Activ, which every Wave unit and every enclosed-gate ring is. Those items stand in signoff/pending with a 'tool:' reason, and tests/test_layout_blocks.py, tests/test_layout_top.py and tests/test_layout_dual.py check that every Gat.f marker lies on a unit gate. These Gat.f rows are the only items in signoff/pending.
 
 ## Model
 
@@ -202,7 +202,7 @@ flow/run.sh takes the gain control through the stock OpenROAD-flow-scripts flow 
 
 ## Power-down
 
-pd high puts the channel to sleep. The bias holds vbp at vdd, vbn and its start-up kick at vss, and opens the source of its weak start-up pull-up, so the start-up branch can't restart the core. The OTA pulls its tail diode, vbn, vbc, vcmfb and both first-stage outputs to vss and vbo to vdd, and the CMFB's start-up pull-up has its gate on pd. Every block makes its own complement with a minimum inverter. The outputs then rest at the sensor's common mode through the strings, and the gain control is held in reset at 0 dB with its clock stopped inside the IP by an AND cell, so a clock left running costs nothing from the IP's supply. In the CI run the channel draws 0.038 uA at typical with the clock running at 50 MHz and 0.036 uA with it held, at most 0.78 uA at fast_hot, its outputs rest at 0.690 to 0.700 V, and the gain is back within 0.15 dB of 12 dB within 0.25 us of pd falling at every corner (doc/runs/wake_corners.txt, `make wake-corners`). doc/datasheet.rst gives every corner.
+pd high puts the channel to sleep. The bias holds vbp at vdd, vbn and its start-up kick at vss, and opens the source of its weak start-up pull-up, so the start-up branch can't restart the core. The OTA pulls its tail diode, vbn, vbc, vcmfb and both first-stage outputs to vss and vbo to vdd, and the CMFB's start-up pull-up has its gate on pd. Every block makes its own complement with a minimum inverter. The outputs then rest at the sensor's common mode through the strings, and the gain control is held in reset at 0 dB with its clock stopped inside the IP by an AND cell, so a clock left running costs nothing from the IP's supply. In the CI run the channel draws 0.038 uA at typical with the clock running at 50 MHz and 0.036 uA with it held, at most 0.78 uA at fast_hot with the synthesised gain control (the macro illa_pga, whose routed gain control adds the flow's 15 buffer and clock cells, draws at most 0.91 uA there: 0.907 uA on the flat extracted macro in the clean-clone run of d68ceee), its outputs rest at 0.690 to 0.700 V, and the gain is back within 0.15 dB of 12 dB within 0.25 us of pd falling at every corner (doc/runs/wake_corners.txt, `make wake-corners`). doc/datasheet.rst gives every corner.
 
 ## Planted faults
 
