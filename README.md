@@ -238,7 +238,7 @@ make test       # the same build, the RTL self-check in Icarus, then pytest
 
 The last line that `signoff run` prints is its verdict. Only SIGNOFF PASS is a sign-off. SIGNOFF OPEN means that every failure stands in signoff/pending, and SIGNOFF FAIL or SIGNOFF ERROR means that something is broken. `.ci/run` runs both commands and prints signoff/pending. `make signoff` prints the verdict of every configuration and fails if any ends in SIGNOFF FAIL or ERROR.
 
-To run one bench at one corner while you work, use `signoff sim signoff/illa.toml BENCH --corner typical`. `make signoff` runs the seven configurations side by side and then prints each one's output in order. The whole `.ci/run` of commit a57f8a8, which runs the same configurations as this revision without the gain control's pin sides (flow/pins.tcl) and the macros' scripts and tests, took 24.8 minutes (180 CPU-minutes) on 8 cores in a clean clone with an empty HOME; only another job's short layout scripts ran beside it. This revision's own whole run was not timed. `.ci/run` builds once and then runs the tests beside the sign-off. `make signoff` gives signoff/illa.toml 16 workers at full priority, because its own long benches (dualtone, pd, wake, startup_pd, dualpd) are queued behind the 160 runs of the rows it includes, runs the dual at full priority for its long single runs, the enclosed-gate amplifier at nice 3 and the short configurations at nice 5. Before these changes the run took 35.6 minutes (220 CPU-minutes): the shorter tone, thd, spur and power benches and the dual gain bench's alter in place of alterparam each keep their figures (doc/design_notes.rst).
+To run one bench at one corner while you work, use `signoff sim signoff/illa.toml BENCH --corner typical`. `make signoff` runs the seven configurations side by side and then prints each one's output in order. The whole `.ci/run` of commit a57f8a8, which runs the same configurations as this revision without the gain control's pin sides (flow/pins.tcl) and the macros' scripts and tests, took 24.8 minutes (180 CPU-minutes) on 8 cores in a clean clone with an empty HOME; only another job's short layout scripts ran beside it. The whole `.ci/run` of commit d47af12, which adds those and changes no configuration, took 44.6 minutes (328 CPU-minutes, its tests alone 20.3 minutes) on 8 cores in a clean clone with an empty HOME, over the 30-minute budget; what made it slower was not measured. `.ci/run` builds once and then runs the tests beside the sign-off. `make signoff` gives signoff/illa.toml 16 workers at full priority, because its own long benches (dualtone, pd, wake, startup_pd, dualpd) are queued behind the 160 runs of the rows it includes, runs the dual at full priority for its long single runs, the enclosed-gate amplifier at nice 3 and the short configurations at nice 5. Before these changes the run took 35.6 minutes (220 CPU-minutes): the shorter tone, thd, spur and power benches and the dual gain bench's alter in place of alterparam each keep their figures (doc/design_notes.rst).
 
 ## Files
 
